@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# Makefile -- sanctum-key build, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists unit test signoff macro clean
+
+all: netlists
+
+# Leaf netlists
+# xschem runs one at a time because parallel runs can exit without a netlist.
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch | build/netlists
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlists $<
+	test -s $@
+
+build/netlists:
+	mkdir -p $@
+
+.NOTPARALLEL: $(NETLISTS)
+
+# Tests
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build
