@@ -40,5 +40,10 @@ signoff: netlists
 
 test: unit signoff
 
+# Main job: wake-up and 64 reads of the whole macro at typical
+macro: netlists
+	signoff sim signoff/sanctum_key.toml macro --corner typ
+	cat build/signoff/sanctum_key.sim.macro/spec/macro/typ/reads.txt
+
 clean:
 	rm -rf build

@@ -167,3 +167,21 @@ C {lab_pin.sym} 2260 -300 0 0 {name=l109 lab=Q}
 C {lab_pin.sym} 2300 -330 0 1 {name=l110 lab=xqb}
 C {lab_pin.sym} 2300 -300 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2300 -270 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 380 -380 0 0 {name=C5
+model=cap_cmim
+w=1.2e-6
+l=1.2e-6
+m=1
+spiceprefix=X}
+T {integration caps: set the charge per read, so the noise} 120 -300 0 0 0.2 0.2 {}
+T {estimate, and the stage-1 window} 120 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 -410 0 0 {name=l113 lab=n1}
+C {lab_pin.sym} 380 -350 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 780 -380 0 0 {name=C6
+model=cap_cmim
+w=1.2e-6
+l=1.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 780 -410 0 0 {name=l115 lab=n2}
+C {lab_pin.sym} 780 -350 0 0 {name=l116 lab=VSS}

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# cellbench.py -- shared single-cell testbench and ngspice driver
+# ----------------------------------------------------------------------------
+"""The bit cell as the macro sees it, and one ngspice session per job.
+
+The trial circuit drives the cell from the divider's VCM through two floating
+sources (INP = VCM + vd/2, INN = VCM - vd/2), clocks it from a bench pulse
+through sg13g2_buf_1 and the level shifter, buffer, two sg13g2_lgcp_1 and
+sg13g2_and2_1 that make CLKC in the macro, and loads Q with an sg13g2_mux4_1 input.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner from the sign-off environment
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vdd_logic: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment(environment=os.environ):
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LOGIC", "SIGNOFF_TEMP",
+              "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise BenchError(f"missing from the environment: {' '.join(missing)}")
+    corner = Corner(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]),
+                    float(environment["SIGNOFF_VDD_LOGIC"]), float(environment["SIGNOFF_TEMP"]),
+                    Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
+                    Path(environment["SIGNOFF_DIR"]))
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return corner
+
+
+# ----------------------------------------------------------------------------
+# Trial circuit
+# ----------------------------------------------------------------------------
+
+CLOCK_DELAY_NS = 20
+HALF_PERIOD_NS = 500
+EDGE_NS = 2
+
+# Time step
+# ngspice judges its step on absolute node voltages, which does not hold the
+# millivolt difference of nodes 1 and 2 while they discharge: a uniform 10 ns
+# step moved offsets by up to 3 mV. Breakpoints every 4 ns keep the step short
+# while a cell integrates and regenerates; 20 ns steps serve the rest.
+TICK_NS = 4
+TICK_WINDOW_NS = 150
+MAX_STEP_NS = 20
+
+
+def tick_source(starts_ns, window_ns=TICK_WINDOW_NS, spacing_ns=TICK_NS):
+    """A bench-only PWL source whose corners are breakpoints after each clock edge."""
+    times = sorted({time for start in starts_ns
+                    for time in range(int(start) - 2, int(start + window_ns), spacing_ns) if time > 0})
+    points = [f"{time}n {0.001 * (number % 2):g}" for number, time in enumerate(times)]
+    lines = ["vtick tick 0 pwl(0 0"]
+    lines += ["+ " + " ".join(points[k:k + 16]) for k in range(0, len(points), 16)]
+    lines += ["+ )", "rtick tick 0 1meg"]
+    return "\n".join(lines)
+
+
+def trial_circuit(corner, title, cell="sk_bitcell", extra=""):
+    high = HALF_PERIOD_NS - EDGE_NS
+    return f"""* {title}
+.include {corner.header}
+.include {corner.netlist}
+
+* supplies
+vdda   vdda   0 {corner.vdd}
+vlogic vlogic 0 {corner.vdd_logic}
+
+* common mode and input step
+xdiv   vdda vcm 0 sk_divider
+vp     inp vcm dc 0
+vn     vcm inn dc 0
+
+* clock path of the macro
+vclk   clkin 0 pulse(0 {corner.vdd_logic} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {high}n {2 * HALF_PERIOD_NS}n)
+xbuf   clkbuf clkin vlogic 0 sg13g2_buf_1
+xshift clkbuf clkls vlogic vdda 0 sk_levelshift
+xclk   clksw clkls vdda 0 sg13g2_buf_1
+xrow   rowclk clksw vdda vdda 0 sg13g2_lgcp_1
+xcol   colclk clksw vdda vdda 0 sg13g2_lgcp_1
+xand   clkc rowclk colclk vdda 0 sg13g2_and2_1
+
+* cell and its mux load
+xdut   clkc inp inn q qb vdda 0 {cell}
+xload  bit q 0 0 0 0 0 vdda 0 sg13g2_mux4_1
+{extra}
+* time-step control
+{tick_source([CLOCK_DELAY_NS])}
+
+.ic v(q)=0 v(qb)={corner.vdd}
+.options method=trap
+"""
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|"
+                   r"no such variable|no such vector|failed!|out of interval", re.M)
+
+
+def run_ngspice(deck_text, folder, name, minutes=10, may_fail=None):
+    """Run one deck; any error line fails, except failed measures named by may_fail."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    allowed = re.compile(rf"(?i)measure\s+({may_fail})\b|meas\w*\s+tran\s+({may_fail})\b|&({may_fail}):") if may_fail else None
+    for line in text.splitlines():
+        if ERROR.search(line) and not (allowed and allowed.search(line)):
+            raise BenchError(f"ngspice on {deck}: {line.strip()}; see {log}")
+    return text
+
+
+def tagged(text, tag):
+    """Lines 'tag v1 v2 ...' of a log, as lists of floats."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise BenchError(f"unreadable line: {line.strip()}") from None
+    return rows

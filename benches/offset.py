@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# offset.py -- bit-cell offset search over the fixed draws
+# ----------------------------------------------------------------------------
+"""Offset of the bit cell by bisection, one ngspice session per search.
+
+Vos is defined so that the cell reads 1 at INP = INN exactly when Vos > 0,
+so Vos is minus the input step vd at which the read changes from 0 to 1.
+"""
+
+import math
+import statistics
+import sys
+from dataclasses import dataclass
+
+from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, HALF_PERIOD_NS, MAX_STEP_NS,
+                       corner_from_environment, run_ngspice, tagged, trial_circuit)
+
+sys.path.insert(0, str(ROOT / "mismatch"))
+import draw  # noqa: E402
+
+SCHEMATIC = ROOT / "build" / "netlists" / "sk_bitcell.spice"
+DIVIDER = ROOT / "build" / "netlists" / "sk_divider.spice"
+DRAWS = [f"mc{number:02d}" for number in range(1, 41)]
+
+# Search grid
+# The ends sit just beyond +-100 mV and the grid is offset by half a step,
+# so no trial lands on vd = 0 where an undrawn cell is exactly metastable.
+STEP = 0.05e-3
+LOW_END = -102.375e-3
+HIGH_END = 102.425e-3
+BISECTIONS = 12
+SAMPLE_NS = CLOCK_DELAY_NS + 200
+KNOWN_SHIFT = 10e-3
+KNOWN_TOLERANCE = 0.5e-3
+LATE_SIGMAS = 4
+LATE_STEP = 3e-3
+
+
+# ----------------------------------------------------------------------------
+# Control section
+# ----------------------------------------------------------------------------
+
+def trial_lines(corner, vd_expression, sample_ns, stop_ns):
+    half = corner.vdd / 2
+    return f"""  let half = {vd_expression} / 2
+  alter vp dc = half
+  alter vn dc = half
+  tran {MAX_STEP_NS}n {stop_ns + 5}n
+  let s34 = v(xdut.n3) + v(xdut.n4)
+  meas tran tclk when v(clkc)={half} rise=1
+  meas tran tdec when s34={half} rise=1
+  meas tran qv find v(q) at={sample_ns}n
+  meas tran n3v find v(xdut.n3) at={sample_ns}n
+  meas tran n4v find v(xdut.n4) at={sample_ns}n
+  echo trial $&vm $&qv $&n3v $&n4v $&tclk $&tdec"""
+
+
+def search_control(corner, alters, readback):
+    trial = trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS)
+    return "\n".join([".control", "set numdgt=12", *alters, f"""let vm = {LOW_END}
+{trial}
+destroy all
+let vm = {HIGH_END}
+{trial}
+destroy all
+let lo = {LOW_END}
+let hi = {HIGH_END}
+let k = 0
+while k < {BISECTIONS}
+  let vm = (lo + hi) / 2
+{trial}
+  if qv > {corner.vdd / 2}
+    let hi = vm
+  else
+    let lo = vm
+  end
+  destroy all
+  let k = k + 1
+end""", *readback, ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Reading a search
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Search:
+    offset: float
+    decision: float
+    trials: int
+
+
+def read_trials(rows, vdd):
+    """Checked trials as (vd, reads_one, decision_s)."""
+    checked = []
+    for row in rows:
+        if len(row) != 6:
+            raise BenchError(f"trial line with {len(row)} values")
+        vd, q, n3, n4, clock, decided = row
+        if abs(n3 - n4) < 0.8 * vdd:
+            raise BenchError(f"stage 2 unresolved at the sample time (vd = {vd * 1e3:.3f} mV)")
+        reads_one = q > vdd / 2
+        if reads_one != (n3 > n4):
+            raise BenchError(f"latch and stage 2 disagree (vd = {vd * 1e3:.3f} mV)")
+        if not clock < decided:
+            raise BenchError(f"decision before the clock edge (vd = {vd * 1e3:.3f} mV)")
+        checked.append((vd, reads_one, decided - clock))
+    return checked
+
+
+def bisect(trials, low=LOW_END, high=HIGH_END, count=BISECTIONS):
+    """Replay the ends and the bisection; return the offset and last decision time."""
+    if len(trials) != count + 2:
+        raise BenchError(f"{len(trials)} trials, expected {count + 2}")
+    (vd_low, one_low, _), (vd_high, one_high, _) = trials[:2]
+    if abs(vd_low - low) > 1e-7 or abs(vd_high - high) > 1e-7:
+        raise BenchError("end trials not at the ends of the range")
+    if one_low or not one_high:
+        raise BenchError("the cell does not read 0 at the low end and 1 at the high end")
+    for vd, reads_one, _ in trials[2:]:
+        if abs(vd - (low + high) / 2) > 1e-7:
+            raise BenchError(f"trial at {vd * 1e3:.4f} mV is off the bisection")
+        if reads_one:
+            high = vd
+        else:
+            low = vd
+    return Search(offset=-(low + high) / 2, decision=trials[-1][2], trials=len(trials))
+
+
+def run_search(corner, name, alters, readback=None):
+    deck = trial_circuit(corner, f"offset search {name}")
+    lines = readback[0] if readback else []
+    text = run_ngspice(deck + search_control(corner, alters, lines), corner.folder, name)
+    if readback:
+        draw.check_readback(text, readback[1], readback[2])
+    return bisect(read_trials(tagged(text, "trial"), corner.vdd))
+
+
+# ----------------------------------------------------------------------------
+# Late-cell trial
+# ----------------------------------------------------------------------------
+
+def input_pieces(cell_draw, netlist, gates):
+    """(device, model) of every piece of the input devices with these gates."""
+    pieces = cell_draw.match(netlist)
+    keys = [key for key in pieces if key.model == "sg13_lv_nmos" and key.gate in gates]
+    if len(keys) != len(gates):
+        raise BenchError(f"input devices {', '.join(gates)} not found by key")
+    return [(piece.name, key.model) for key in keys for piece in pieces[key]]
+
+
+def late_decision(corner, cell_draw, divider_draw):
+    """Decision time at +3 mV with both input devices 4 sigma slow.
+
+    The shift is 4 sigma of the pair's mean threshold against the divider's
+    replica, applied to the pair alone.
+    """
+    sigma = {key.gate: value for key, value in cell_draw.sigma().items() if key.model == "sg13_lv_nmos"}
+    replica = [value for key, value in divider_draw.sigma().items() if key.gate == "vcm"]
+    if len(replica) != 1:
+        raise BenchError("divider replica not found by key")
+    common = math.sqrt((sigma["inp"] ** 2 + sigma["inn"] ** 2) / 4 + replica[0] ** 2)
+    shift = LATE_SIGMAS * common
+    alters = [draw.alter_line("xdut", name, model, shift)
+              for name, model in input_pieces(cell_draw, corner.netlist, ("inp", "inn"))]
+    sample = CLOCK_DELAY_NS + HALF_PERIOD_NS - 5
+    trial = trial_lines(corner, "vm", sample, sample)
+    control = "\n".join([".control", *alters, f"let vm = {LATE_STEP}", trial, ".endc", ".end", ""])
+    text = run_ngspice(trial_circuit(corner, "late-cell trial") + control, corner.folder, "late")
+    (vd, reads_one, decided), = read_trials(tagged(text, "trial"), corner.vdd)
+    if not reads_one:
+        raise BenchError("the late cell reads 0 at +3 mV")
+    return decided, shift
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = corner_from_environment()
+    cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
+    divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
+
+    nominal = run_search(corner, "undrawn", [])
+
+    known = [draw.alter_line("xdut", name, model, KNOWN_SHIFT)
+             for name, model in input_pieces(cell_draw, corner.netlist, ("inp",))]
+    shifted = run_search(corner, "known", known)
+    known_error = (shifted.offset - nominal.offset) + KNOWN_SHIFT
+    if abs(known_error) > KNOWN_TOLERANCE:
+        raise BenchError(f"a {KNOWN_SHIFT * 1e3:g} mV shift of the INP device reads "
+                         f"{(shifted.offset - nominal.offset) * 1e3:.3f} mV")
+
+    offsets, decisions = [], [nominal.decision]
+    for name in DRAWS:
+        alters = cell_draw.alters(name, 0, "xdut", corner.netlist)
+        readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
+        search = run_search(corner, name, alters, readback)
+        offsets.append(search.offset)
+        decisions.append(search.decision)
+        print(f"{name}_mv = {search.offset * 1e3:.3f}")
+
+    late, shift = late_decision(corner, cell_draw, divider_draw)
+
+    print(f"nominal_mv = {nominal.offset * 1e3:.3f}")
+    print(f"known_error_mv = {known_error * 1e3:.3f}")
+    print(f"sigma_mv = {statistics.stdev(offsets) * 1e3:.3f}")
+    print(f"mean_mv = {statistics.mean(offsets) * 1e3:.3f}")
+    print(f"t_eval_ns = {max(decisions) * 1e9:.2f}")
+    print(f"late_shift_mv = {shift * 1e3:.2f}")
+    print(f"late_decision_ns = {late * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, draw.DrawError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+======================================
+sanctum-key design review findings
+======================================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was designed, and again by a second
+review of the plan and the specification. The table below gives each failing
+case, its severity, the fix taken, and the test or run that covers it. Cases
+R2-1 to R2-4 come from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - ngspice ``reset`` drops every ``alter``, so a search that resets
+       between trials runs them without mismatch and every offset
+       converges to the undrawn one.
+     - blocks offset_sigma, macro_signs
+     - Searches step vd with ``alter`` on the input sources and never
+       reset. Each search reads back the largest applied delvto after its
+       last trial and fails when it differs.
+     - offset bench (readback in every drawn search, known-answer search
+       of a 10 mV shift, row known_offset); tests/test_draw.py (ngspice
+       known answer)
+   * - DR-2
+     - Keys on (drain, gate, source) miss mirrored and split pieces of an
+       extracted device, halving the extracted sigma.
+     - blocks offset_sigma on the layout
+     - Key on model, gate and the unordered drain and source pair, with
+       ``__k`` suffixes stripped. Fail on an unmatched transistor, a key
+       with no piece, or pieces whose W sum is off by 1 %.
+     - tests/test_draw.py (mirrored, split, renamed and suffixed pieces,
+       and each failure). Not yet run on an extracted cell, because no
+       layout exists.
+   * - DR-3
+     - A plain resistive VCM does not track the threshold, so the pair
+       current spreads about 130 times over corners.
+     - blocks macro_signs at slow, wake
+     - The divider's lower leg is a diode replica of the input device
+       (40 fingers of its own W and L).
+     - noise bench (gm_id, window_ns at every corner), offset bench
+       (t_eval_ns)
+   * - DR-4
+     - Stage-1 gain collapses at hot and high supply if stage 2 fires a
+       PMOS threshold down, raising the latch's share of the offset and
+       the noise.
+     - likely miss of intra_hd and noise
+     - Stage 2 has NMOS inputs gated by nodes 1 and 2, so the swing is
+       VDD minus Vtn. Nodes 1 and 2 carry 2.9 fF cap_cmim integration
+       capacitors sized for noise at fast.
+     - noise bench at every corner. The drift budget is not yet covered;
+       the real-number model will measure it.
+   * - DR-5
+     - CPU time of the plan's searches and macro transient far exceeds
+       the CI aim.
+     - likely miss of the 30-minute aim
+     - Two classification trials a macro cell (plus the two range ends of
+       R2-2), one ngspice session a search, the single-cell
+       classification in one session, faults aimed at the noise bench.
+     - CPU times in doc/cpu_time.md
+   * - DR-6
+     - Forty draws leave the sigma rows to chance.
+     - risk for offset_sigma, model_sigma
+     - Design sigma 15 mV from the pair alone. The model comparison will
+       use the same 40 draws.
+     - offset bench; model_sigma not yet built
+   * - DR-7
+     - Signals cross VDD and VDDA unshifted, and the PD shifter can power
+       up either way with VDD absent.
+     - likely miss at crossings, risk at power-up
+     - Gating and mux on VDDA_SW, CLK and ADDR shifted in, BIT shifted
+       out and gated by PD. The header's PD shifter has a PMOS pull-up
+       gated by VDD, so it settles to header off with VDD absent.
+     - pd deck; crossing runs listed in doc/crossings.md
+   * - DR-8
+     - The wake figure may find no edge when the first decision equals
+       the SR latch's power-up state.
+     - likely miss of wake
+     - The wake figure is timed on the addressed cell's stage-2 output,
+       and the reads start at a judged cell.
+     - macro bench (wake_us)
+   * - DR-9
+     - 64 clock gates cost 1.2 uA, and a plain AND of CLK with a decoded
+       ADDR can glitch.
+     - risk for active_current, macro_signs
+     - 16 sg13g2_lgcp_1 and 64 sg13g2_and2_1 of a row and a column clock.
+     - macro bench (stray_clock_pulses, row stray_clocks; active_ua)
+   * - DR-10
+     - A noise deck run on the extracted cell reads 10 to 20 % low.
+     - risk of a false pass
+     - Noise is a command bench on the xschem netlist and is labelled as
+       a schematic estimate.
+     - noise bench
+   * - DR-11
+     - A search that never decides ends at the range limit and inflates
+       the sigma.
+     - false pass of offset_sigma
+     - Every search must read 0 at its low end and 1 at its high end, and
+       every trial must have resolved stage 2 before it is sampled.
+     - offset bench; tests/test_benches.py
+   * - R2-1
+     - At enrollment the key holds the weak bits, so the processor's
+       secret differs from the key in use even without noise.
+     - blocks the key function
+     - The averager must AND the key with the new mask before ``done``
+       at enrollment, and its bench must compare the raw key port after
+       enrollment with the one in use.
+     - not yet covered: the averager is not built (signoff/pending)
+   * - R2-2
+     - A cell too slow to decide reads its latch state at both
+       classification trials and is judged, and its macro read is
+       counted right.
+     - false pass of macro_signs
+     - Each classified cell must read 0 at -100 mV and 1 at +100 mV, every
+       trial and every macro read must have resolved stage 2 before CLK
+       falls, and BIT must agree with the stage-2 decision.
+     - macro bench; tests/test_benches.py
+   * - R2-3
+     - The evaluation has no margin for a common threshold rise of the
+       pair, which slows the discharge exponentially in weak inversion.
+     - risk of late reads at slow
+     - The decision time of every search is recorded (t_eval_ns), and a
+       late-cell trial shifts both input devices up by 4 sigma of their
+       mean threshold against the replica.
+     - offset bench, row late_cell (at most 450 ns at every corner)
+   * - R2-4
+     - The drawn column gets no DRC, LVS or extracted simulation.
+     - risk of a position-dependent offset or a short
+     - sk_column will get its own configuration of kind analog, with a row
+       comparing an edge and a middle cell with the isolated cell.
+     - not yet covered: no layout exists (signoff/pending)

@@ -1,0 +1,267 @@
+# ----------------------------------------------------------------------------
+# test_benches.py -- measurement code of the offset, noise and macro benches
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cellbench  # noqa: E402
+import macro  # noqa: E402
+import noise  # noqa: E402
+import offset  # noqa: E402
+from cellbench import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "benches"
+VDD = 1.2
+
+
+# ----------------------------------------------------------------------------
+# Offset search
+# ----------------------------------------------------------------------------
+
+def comparator_trials(threshold, vdd=VDD):
+    """Trial rows of an ideal cell that reads 1 when vd exceeds threshold."""
+    def row(vd):
+        one = vd > threshold
+        return [vd, vdd if one else 0.0, vdd if one else 0.0, 0.0 if one else vdd, 1e-8, 5e-8]
+
+    rows = [row(offset.LOW_END), row(offset.HIGH_END)]
+    low, high = offset.LOW_END, offset.HIGH_END
+    for _ in range(offset.BISECTIONS):
+        middle = (low + high) / 2
+        rows.append(row(middle))
+        if middle > threshold:
+            high = middle
+        else:
+            low = middle
+    return rows
+
+
+@pytest.mark.parametrize("threshold", [7.3e-3, -7.3e-3, 41.02e-3, -0.6e-3])
+def test_search_reads_minus_threshold(threshold):
+    search = offset.bisect(offset.read_trials(comparator_trials(threshold), VDD))
+    assert search.offset == pytest.approx(-threshold, abs=offset.STEP)
+    assert search.trials == offset.BISECTIONS + 2
+
+
+def test_search_resolution_is_the_step():
+    assert (offset.HIGH_END - offset.LOW_END) / 2 ** offset.BISECTIONS == pytest.approx(offset.STEP)
+    assert offset.LOW_END < -0.1 and offset.HIGH_END > 0.1
+
+
+def test_search_fails_when_cell_never_reads_one():
+    rows = comparator_trials(0.2)
+    with pytest.raises(BenchError, match="low end and 1 at the high end"):
+        offset.bisect(offset.read_trials(rows, VDD))
+
+
+def test_search_fails_when_cell_always_reads_one():
+    rows = comparator_trials(-0.2)
+    with pytest.raises(BenchError, match="low end and 1 at the high end"):
+        offset.bisect(offset.read_trials(rows, VDD))
+
+
+def test_search_fails_on_missing_or_moved_trials():
+    rows = comparator_trials(3e-3)
+    with pytest.raises(BenchError, match="trials, expected"):
+        offset.bisect(offset.read_trials(rows[:-1], VDD))
+    rows[5][0] += 1e-4
+    with pytest.raises(BenchError, match="off the bisection"):
+        offset.bisect(offset.read_trials(rows, VDD))
+
+
+def test_unresolved_trial_fails():
+    rows = comparator_trials(3e-3)
+    rows[4][2] = rows[4][3] = 0.45
+    with pytest.raises(BenchError, match="unresolved"):
+        offset.read_trials(rows, VDD)
+
+
+def test_latch_disagreeing_with_stage_two_fails():
+    rows = comparator_trials(3e-3)
+    rows[4][1] = VDD - rows[4][1]
+    with pytest.raises(BenchError, match="disagree"):
+        offset.read_trials(rows, VDD)
+
+
+def test_short_trial_row_fails():
+    with pytest.raises(BenchError, match="with 5 values"):
+        offset.read_trials([[0.0, 1.2, 1.2, 0.0, 1e-8]], VDD)
+
+
+def test_tagged_rejects_garbled_lines():
+    assert cellbench.tagged("trial 1 2\nother 3\ntrial 4 5e-3\n", "trial") == [[1.0, 2.0], [4.0, 5e-3]]
+    with pytest.raises(BenchError, match="unreadable"):
+        cellbench.tagged("trial 1 nan-ish\n", "trial")
+
+
+def test_environment_must_be_complete(tmp_path):
+    with pytest.raises(BenchError, match="missing from the environment"):
+        cellbench.corner_from_environment({"SIGNOFF_CORNER": "typ"})
+    environment = {"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDD_LOGIC": "1.2",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": str(tmp_path / "none.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "none.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(BenchError, match="is missing"):
+        cellbench.corner_from_environment(environment)
+
+
+# ----------------------------------------------------------------------------
+# Noise estimate
+# ----------------------------------------------------------------------------
+
+def white(density, start=1.0, stop=1e12, points=4000):
+    ratio = (stop / start) ** (1 / (points - 1))
+    return [(start * ratio ** k, density) for k in range(points)]
+
+
+@pytest.mark.parametrize("window", [20e-9, 60e-9])
+def test_white_noise_through_window(window):
+    density = 100e-9
+    expected = density / math.sqrt(2 * window)
+    assert noise.integrated_noise(white(density), window) == pytest.approx(expected, rel=0.02)
+
+
+def test_longer_window_gives_less_noise():
+    spectrum = white(100e-9)
+    assert noise.integrated_noise(spectrum, 80e-9) < noise.integrated_noise(spectrum, 20e-9)
+
+
+def test_noise_rejects_bad_inputs():
+    with pytest.raises(BenchError):
+        noise.integrated_noise([(1e3, 1e-7)], 20e-9)
+    with pytest.raises(BenchError):
+        noise.integrated_noise(white(1e-7), 0)
+    with pytest.raises(BenchError, match="do not increase"):
+        noise.integrated_noise([(1e3, 1e-7), (1e3, 1e-7)], 20e-9)
+
+
+def test_spectrum_file_checks(tmp_path):
+    good = CASES / "spectrum_good.txt"
+    assert len(noise.read_spectrum(good)) == 4
+    with pytest.raises(BenchError, match="unreadable"):
+        noise.read_spectrum(CASES / "spectrum_garbled.txt")
+    with pytest.raises(BenchError, match="bad noise density"):
+        noise.read_spectrum(CASES / "spectrum_nan.txt")
+    with pytest.raises(FileNotFoundError):
+        noise.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_probe_cell_exposes_inner_nodes():
+    text = (CASES / "probe_cell.spice").read_text()
+    probe = noise.probe_cell(text, "tiny", ("n1", "n2"))
+    assert probe.startswith(".subckt tiny_probe a b vdd vss n1 n2")
+    with pytest.raises(BenchError, match="node n9"):
+        noise.probe_cell(text, "tiny", ("n1", "n9"))
+    with pytest.raises(BenchError, match="no subcircuit"):
+        noise.probe_cell(text, "absent")
+
+
+# ----------------------------------------------------------------------------
+# Macro classification and judging
+# ----------------------------------------------------------------------------
+
+def class_trials(reads):
+    return [(step, one, 5e-8) for step, one in zip(macro.CLASS_STEPS, reads)]
+
+
+def test_classification_signs():
+    assert macro.classify(class_trials([False, True, True, True])) == 1
+    assert macro.classify(class_trials([False, False, False, True])) == -1
+    assert macro.classify(class_trials([False, False, True, True])) == 0
+    assert macro.classify(class_trials([False, True, False, True])) == 0
+
+
+def test_classification_needs_both_ends():
+    with pytest.raises(BenchError, match="-100 mV"):
+        macro.classify(class_trials([False, False, False, False]))
+    with pytest.raises(BenchError, match="-100 mV"):
+        macro.classify(class_trials([True, True, True, True]))
+
+
+def test_schedule_starts_at_a_judged_cell():
+    signs = [0] * 5 + [1] + [-1] * 58
+    schedule = macro.make_schedule(signs)
+    assert schedule.order[0] == 5 and sorted(schedule.order) == list(range(64))
+    assert schedule.rises[schedule.first_read] >= macro.PD_RELEASE + macro.WAKE_ALLOWANCE
+    with pytest.raises(BenchError, match="no judged cell"):
+        macro.make_schedule([0] * 64)
+
+
+def test_address_sources_follow_the_order():
+    signs = [1] * 64
+    schedule = macro.make_schedule(signs)
+    sources = macro.address_sources(schedule, 1.2)
+    assert len(sources) == 6 and all(line.startswith(f"vaddr{bit} ") for bit, line in enumerate(sources))
+
+
+def run_log(schedule, signs, wrong_cell=None, stray_cell=None, glitch_edge=None, settle_edge=3):
+    """A macro log as ngspice prints measures, for a run with a known answer."""
+    lines = []
+    vdd = VDD
+    for number, cell in enumerate(schedule.order):
+        one = signs[cell] >= 0
+        if cell == wrong_cell:
+            one = not one
+        lines += [f"bit{number} = {vdd if one else 0.0}", f"up{number} = {vdd if one else 0.0}",
+                  f"down{number} = {0.0 if one else vdd}", f"pulse{number} = {vdd}"]
+    for cell in range(64):
+        lines += [f"before{cell} = {0.5 if cell == stray_cell else 0.01}", f"after{cell} = 0.01"]
+    for edge in range(1, len(schedule.rises)):
+        settled = edge >= settle_edge and edge != glitch_edge
+        lines += [f"vcm{edge} = {0.25 if settled else 0.1}", f"rail{edge} = {vdd if settled else 0.5}"]
+        if edge <= schedule.first_read:
+            lines += [f"wake{edge} = {(schedule.rises[edge] + 0.05) * 1e-6}",
+                      f"wakeq{edge} = {vdd if signs[schedule.order[0]] > 0 else 0.0}"]
+    lines += ["ivdda = -2.0e-06", "ivdd = -3.0e-07", f"pdrelease = {macro.PD_RELEASE * 1e-6 + 1e-9}"]
+    return "\n".join(lines)
+
+
+SIGNS = [1, -1, 0, 1] * 16
+
+
+def test_judge_counts_a_clean_run():
+    schedule = macro.make_schedule(SIGNS)
+    result = macro.judge(run_log(schedule, SIGNS), schedule, SIGNS, VDD, VDD)
+    assert (result.wrong, result.judged, result.reads, result.stray) == (0, 48, 64, 0)
+    assert result.wake == pytest.approx((schedule.rises[3] + 0.05 - macro.PD_RELEASE) * 1e-6 - 1e-9)
+    assert result.vdda_current == pytest.approx(2e-6) and result.vdd_current == pytest.approx(3e-7)
+
+
+def test_judge_counts_wrong_bits_and_ignores_unjudged():
+    schedule = macro.make_schedule(SIGNS)
+    assert macro.judge(run_log(schedule, SIGNS, wrong_cell=1), schedule, SIGNS, VDD, VDD).wrong == 1
+    assert macro.judge(run_log(schedule, SIGNS, wrong_cell=2), schedule, SIGNS, VDD, VDD).wrong == 0
+
+
+def test_judge_counts_stray_pulses():
+    schedule = macro.make_schedule(SIGNS)
+    assert macro.judge(run_log(schedule, SIGNS, stray_cell=7), schedule, SIGNS, VDD, VDD).stray == 1
+
+
+def test_wake_waits_for_the_last_unsettled_edge():
+    schedule = macro.make_schedule(SIGNS)
+    early = macro.judge(run_log(schedule, SIGNS, settle_edge=2), schedule, SIGNS, VDD, VDD).wake
+    late = macro.judge(run_log(schedule, SIGNS, settle_edge=2, glitch_edge=4), schedule, SIGNS, VDD, VDD).wake
+    assert late - early == pytest.approx(3e-6)
+
+
+def test_judge_fails_on_missing_measure():
+    schedule = macro.make_schedule(SIGNS)
+    text = run_log(schedule, SIGNS).replace("bit10 =", "bitten =")
+    with pytest.raises(BenchError, match="bit10"):
+        macro.judge(text, schedule, SIGNS, VDD, VDD)
+
+
+def test_judge_fails_on_unresolved_read():
+    schedule = macro.make_schedule(SIGNS)
+    text = run_log(schedule, SIGNS)
+    text = "\n".join(line if not line.startswith("up5") else "up5 = 0.6" for line in text.splitlines())
+    text = "\n".join(line if not line.startswith("down5") else "down5 = 0.5" for line in text.splitlines())
+    with pytest.raises(BenchError, match="not resolved"):
+        macro.judge(text, schedule, SIGNS, VDD, VDD)

@@ -1,0 +1,41 @@
+# sanctum-key design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the run that made them and are schematic figures.
+
+## 1 Input pair far faster than the replica ratio
+
+First cut with the input pair at W/L = 0.6/0.22 um (two fingers) and a replica of 40 fingers of 0.3/0.22 um. At typical, node 1 fell in 13 ns instead of the 80 ns that the replica ratio gives (single-cell transient, typ).
+
+Cause: at L = 0.22 um the pair, at a drain voltage near VDD, carries several times the current of the diode replica at Vds = VCM (drain-induced barrier lowering), so the ratio no longer sets the pair current.
+
+Fix: input pair and replica fingers at L = 0.45 um (pair 0.3/0.45 um, WL = 0.135 um2, the same mismatch).
+
+## 2 Noise estimate over budget at fast
+
+With only the devices and 0.5 fF of wire on nodes 1 and 2, the noise estimate was 0.57, 0.65 and 0.56 mV rms at typ, fast and slow (noise bench, schematic), above the 0.6 mV budget at fast.
+
+Cause: about 1 fF on each integrating node, so the integrated charge C dV was under 1 fC and the shot noise of the pair, sqrt(2q/(C dV)) / (gm/Id), was large.
+
+Fix: a 1.2 x 1.2 um cap_cmim on each of nodes 1 and 2. The estimate fell to 0.40, 0.46 and 0.38 mV, and the integration window grew from 28 to 59 ns at typ.
+
+## 3 Undrawn cell metastable at vd = 0
+
+The first bisection trial of the undrawn cell lands on vd = 0 exactly, where the symmetric schematic cell stays metastable (nodes 3 and 4 both at 0.45 V at the sample time).
+
+Cause: a perfectly symmetric circuit has no preferred side in simulation.
+
+Fix: the search grid is offset by half a step (ends at -102.375 and +102.425 mV), so no trial lands on 0. Any unresolved trial still fails the bench.
+
+## 4 Bisection read a destroyed vector
+
+The first offset searches converged to the end of the range. The control loop freed the transient plot before testing the measured Q, so the test read nothing and always took the else branch.
+
+Fix: the plot is destroyed after the branch. The bench also replays every search in Python and fails when a trial is off the bisection.
+
+## 5 Coarse time steps shift the offset
+
+With a maximum step of 5 to 10 ns the offset of draw mc01 at slow moved by up to 2 mV against a 0.5 ns reference (14.1 mV), and with Gear integration at 10 ns the latch failed to regenerate at all.
+
+Cause: the local truncation error test works on absolute node voltages, so it does not hold the millivolt difference between nodes 1 and 2 during the slow discharge.
+
+Fix: every cell trial and the macro transient run with a 1 ns maximum step (mc01 then reads 14.1 mV, within 0.1 mV of the reference).
