@@ -16,7 +16,8 @@ import sys
 from dataclasses import dataclass, field
 
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, MAX_STEP_NS, corner_from_environment,
-                       run_ngspice, tagged, tick_source, trial_circuit)
+                       evaluation_ticks, run_ngspice, settling_ticks, tagged, tick_source,
+                       trial_circuit)
 from offset import read_trials, trial_lines
 
 sys.path.insert(0, str(ROOT / "mismatch"))
@@ -34,6 +35,7 @@ FIRST_RISE = 0.25
 PD_RELEASE = 1.0
 WAKE_ALLOWANCE = 5.0
 EDGE = 0.002
+ADDRESS_DELAY = 0.0001
 SAMPLE_BEFORE_FALL = 0.005
 SUPPLY_TOLERANCE = 0.01
 VCM_TOLERANCE = 1e-3
@@ -119,13 +121,17 @@ def pwl(points):
 
 
 def address_sources(schedule, level):
-    """One PWL per address bit; ADDR moves at the falling edge before each read."""
+    """One PWL per address bit; ADDR moves at the falling edge before each read.
+
+    The move starts 0.1 ns after the clock's corner, as a flip-flop's would:
+    breakpoints that differ only by rounding stop ngspice.
+    """
     sources = []
     for bit in range(6):
         value = (schedule.order[0] >> bit) & 1
         points = [(0, value * level)]
         for number in range(1, CELLS):
-            change = schedule.fall(schedule.read_edge(number) - 1)
+            change = schedule.fall(schedule.read_edge(number) - 1) + ADDRESS_DELAY
             new = (schedule.order[number] >> bit) & 1
             if new != value:
                 points += [(change, value * level), (change + EDGE, new * level)]
@@ -137,6 +143,15 @@ def address_sources(schedule, level):
 # ----------------------------------------------------------------------------
 # Macro deck
 # ----------------------------------------------------------------------------
+
+def macro_ticks(schedule):
+    """Breakpoints while VDDA_SW powers up, after each clock fall and while a cell evaluates."""
+    times = settling_ticks(PD_RELEASE * 1000, 150)
+    for edge, rise in enumerate(schedule.rises):
+        times += evaluation_ticks(rise * 1000)
+        times += settling_ticks(schedule.fall(edge) * 1000, 40)
+    return times
+
 
 def macro_deck(corner, schedule, alters, readback):
     level = corner.vdd_logic
@@ -216,7 +231,7 @@ def macro_deck(corner, schedule, alters, readback):
         "xbit  bitout bit vbench 0 sg13g2_buf_1",
         "",
         "* time-step control",
-        tick_source([rise * 1000 for rise in schedule.rises]),
+        tick_source(macro_ticks(schedule)),
         "",
         ".options method=trap",
         ".save " + " ".join(saves),

@@ -50,12 +50,19 @@ C {lab_pin.sym} 180 -350 0 0 {name=l22 lab=VSS}
 C {capa.sym} 580 -380 0 0 {name=C2 m=1 value=0.5f}
 C {lab_pin.sym} 580 -410 0 0 {name=l23 lab=n2}
 C {lab_pin.sym} 580 -350 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -900 0 0 {name=Mt l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long and narrow: caps the stage-2 current while stage 1 integrates} 1140 -930 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 -900 0 0 {name=l25 lab=clkb}
-C {lab_pin.sym} 1100 -930 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 1100 -900 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1100 -870 0 1 {name=l28 lab=tp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1000 0 0 {name=Ml l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always on, long and narrow: caps the stage-2 current while stage 1 integrates.} 1140 -1030 0 0 0.2 0.2 {}
+T {It sits at the rail with a fixed gate, so no clock edge moves its channel charge} 1140 -1010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 -1000 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 1100 -1030 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 1100 -1000 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1100 -970 0 1 {name=l28 lab=ts}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -880 0 0 {name=Mt l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail switch; short, so clkb couples little charge into tp} 1140 -910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 -880 0 0 {name=l117 lab=clkb}
+C {lab_pin.sym} 1100 -910 0 1 {name=l118 lab=ts}
+C {lab_pin.sym} 1100 -880 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 1100 -850 0 1 {name=l120 lab=tp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -760 0 0 {name=Mg l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -760 0 0 {name=l29 lab=n4}
 C {lab_pin.sym} 1000 -790 0 1 {name=l30 lab=tp}

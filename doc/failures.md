@@ -39,3 +39,19 @@ With a maximum step of 5 to 10 ns the offset of draw mc01 at slow moved by up to
 Cause: the local truncation error test works on absolute node voltages, so it does not hold the millivolt difference between nodes 1 and 2 during the slow discharge.
 
 Fix: every cell trial and the macro transient run with a 1 ns maximum step (mc01 then reads 14.1 mV, within 0.1 mV of the reference).
+
+## 6 Macro transient stopped with "timestep too small"
+
+The first macro transients stopped at the release of PD or at a clock edge, with ngspice reporting a step of 1e-20 s at an unrelated bench node. Three causes were found, each by a run that failed and a run that passed.
+
+- ADDR corners were written at the falling edge's own times, and the tick breakpoints (entry 7) at the clock's own corners. Two breakpoints that differ only by rounding leave ngspice a step it cannot take. ADDR now moves 0.1 ns after the clock corner, as a flip-flop's output would, and the ticks sit 1 ns off the corners.
+- A step of 0.7 ns taken while VDDA_SW rose from 0.2 to 0.6 V left no converging point, and every smaller step after it failed too. The same happened across a clock fall. The macro bench now places 1 ns breakpoints for 150 ns after PD is released and for 40 ns after each clock fall.
+- With Gear integration and 10 ns steps the latch of the bit cell did not regenerate. The benches use trapezoidal integration.
+
+## 7 Trapezoidal steps of 10 to 20 ns shift the offset
+
+With trapezoidal integration and a 10 or 20 ns maximum step the offsets of draws mc03 to mc08 at slow moved by up to 3 mV (mc06 read -26.6 mV against -23.65 mV from 0.5 ns Gear, 1 ns and 2 ns trapezoidal runs). Breakpoints every 4 ns for 150 ns after each rising clock edge restore the result to within 0.05 mV, and 20 ns steps serve the rest of the cycle. The offset search at slow then took 4.1 minutes of CPU instead of 5.8.
+
+## 8 Slowed header gate left VDDA_SW off for 5.7 us
+
+To soften the power-up of VDDA_SW, the pull-down of the header's PD shifter (M6) was made weak (0.15/8 um) in a trial copy. The shifter is cross-coupled, so M6 then fought its PMOS load and the header turned on 5.7 us after PD was released. The trial was dropped, and the power-up is handled by the bench's breakpoints (entry 6). A soft start of the header, if one is wanted, needs a separate weak driver after the shifter.
