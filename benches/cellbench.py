@@ -74,6 +74,12 @@ TICK_NS = 4
 TICK_WINDOW_NS = 150
 MAX_STEP_NS = 20
 
+# Integration
+# Trapezoidal, because Gear damped the latch at long steps. In the macro the
+# solution at some clock edges turned to NaN and no step recovered; 0.1 fF from
+# every node to ground (far below any wire load) let those runs through.
+SOLVER_OPTIONS = "method=trap cshunt=1e-16"
+
 
 def evaluation_ticks(rise_ns):
     """Breakpoint times while a cell evaluates after a rising edge at rise_ns.
@@ -93,37 +99,6 @@ def tick_source(times_ns):
     """A bench-only PWL source, off the circuit, whose corners are breakpoints."""
     times = sorted({round(time, 3) for time in times_ns if time > 0})
     points = [f"{time:g}n {0.001 * (number % 2):g}" for number, time in enumerate(times)]
-    lines = ["vtick tick 0 pwl(0 0"]
-    lines += ["+ " + " ".join(points[k:k + 16]) for k in range(0, len(points), 16)]
-    lines += ["+ )", "rtick tick 0 1meg"]
-    return "\n".join(lines)
-
-
-# ----------------------------------------------------------------------------
-# Trial circuit
-# ----------------------------------------------------------------------------
-
-CLOCK_DELAY_NS = 20
-HALF_PERIOD_NS = 500
-EDGE_NS = 2
-
-# Time step
-# ngspice judges its step on absolute node voltages, which does not hold the
-# millivolt difference of nodes 1 and 2 while they discharge: a uniform 10 ns
-# step moved offsets by up to 3 mV. Breakpoints every 4 ns keep the step short
-# while a cell integrates and regenerates; 20 ns steps serve the rest.
-TICK_NS = 4
-TICK_WINDOW_NS = 150
-MAX_STEP_NS = 20
-
-
-def tick_source(starts_ns, window_ns=TICK_WINDOW_NS, spacing_ns=TICK_NS):
-    """A bench-only PWL source whose corners are breakpoints after each clock edge."""
-    # Ticks sit 1 ns off the clock corners: two breakpoints that differ only by
-    # rounding make ngspice stop with "timestep too small".
-    times = sorted({time for start in starts_ns
-                    for time in range(round(start) - 1, round(start + window_ns), spacing_ns) if time > 0})
-    points = [f"{time}n {0.001 * (number % 2):g}" for number, time in enumerate(times)]
     lines = ["vtick tick 0 pwl(0 0"]
     lines += ["+ " + " ".join(points[k:k + 16]) for k in range(0, len(points), 16)]
     lines += ["+ )", "rtick tick 0 1meg"]
@@ -162,7 +137,7 @@ xload  bit q 0 0 0 0 0 vdda 0 sg13g2_mux4_1
 {tick_source(evaluation_ticks(CLOCK_DELAY_NS))}
 
 .ic v(q)=0 v(qb)={corner.vdd}
-.options method=trap
+.options {SOLVER_OPTIONS}
 """
 
 

@@ -15,7 +15,7 @@ import resource
 import sys
 from dataclasses import dataclass, field
 
-from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, MAX_STEP_NS, corner_from_environment,
+from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, MAX_STEP_NS, SOLVER_OPTIONS, corner_from_environment,
                        evaluation_ticks, run_ngspice, settling_ticks, tagged, tick_source,
                        trial_circuit)
 from offset import read_trials, trial_lines
@@ -233,7 +233,7 @@ def macro_deck(corner, schedule, alters, readback):
         "* time-step control",
         tick_source(macro_ticks(schedule)),
         "",
-        ".options method=trap",
+        f".options {SOLVER_OPTIONS}",
         ".save " + " ".join(saves),
         ".control",
         "set numdgt=10",

@@ -47,15 +47,15 @@ R2-1 to R2-4 come from the second review.
      - The divider's lower leg is a diode replica of the input device
        (40 fingers of its own W and L).
      - noise bench (gm_id, window_ns at every corner), offset bench
-       (t_eval_ns)
+       (t_eval_ns); the macro at slow is not yet measured
    * - DR-4
      - Stage-1 gain collapses at hot and high supply if stage 2 fires a
        PMOS threshold down, raising the latch's share of the offset and
        the noise.
      - likely miss of intra_hd and noise
      - Stage 2 has NMOS inputs gated by nodes 1 and 2, so the swing is
-       VDD minus Vtn. Nodes 1 and 2 carry 2.9 fF cap_cmim integration
-       capacitors sized for noise at fast.
+       VDD minus Vtn. Nodes 1 and 2 carry 1.2 x 1.2 um cap_cmim
+       integration capacitors (about 2.3 fF) sized for noise at fast.
      - noise bench at every corner. The drift budget is not yet covered;
        the real-number model will measure it.
    * - DR-5
@@ -65,7 +65,8 @@ R2-1 to R2-4 come from the second review.
      - Two classification trials a macro cell (plus the two range ends of
        R2-2), one ngspice session a search, the single-cell
        classification in one session, faults aimed at the noise bench.
-     - CPU times in doc/cpu_time.md
+     - CPU times in doc/cpu_time.md. The macro bench is over its budget
+       and does not yet finish (signoff/pending).
    * - DR-6
      - Forty draws leave the sigma rows to chance.
      - risk for offset_sigma, model_sigma
@@ -79,20 +80,23 @@ R2-1 to R2-4 come from the second review.
      - Gating and mux on VDDA_SW, CLK and ADDR shifted in, BIT shifted
        out and gated by PD. The header's PD shifter has a PMOS pull-up
        gated by VDD, so it settles to header off with VDD absent.
-     - pd deck; crossing runs listed in doc/crossings.md
+     - pd deck at fast. The crossing runs are not yet made (signoff/pending).
    * - DR-8
      - The wake figure may find no edge when the first decision equals
        the SR latch's power-up state.
      - likely miss of wake
      - The wake figure is timed on the addressed cell's stage-2 output,
        and the reads start at a judged cell.
-     - macro bench (wake_us)
+     - macro bench (wake_us), written and unit-tested, not yet measured
+       because the macro transient stops (signoff/pending)
    * - DR-9
      - 64 clock gates cost 1.2 uA, and a plain AND of CLK with a decoded
        ADDR can glitch.
      - risk for active_current, macro_signs
      - 16 sg13g2_lgcp_1 and 64 sg13g2_and2_1 of a row and a column clock.
-     - macro bench (stray_clock_pulses, row stray_clocks; active_ua)
+     - macro bench (stray_clock_pulses, row stray_clocks; active_ua),
+       not yet measured because the macro transient stops
+       (signoff/pending)
    * - DR-10
      - A noise deck run on the extracted cell reads 10 to 20 % low.
      - risk of a false pass
@@ -122,7 +126,9 @@ R2-1 to R2-4 come from the second review.
      - Each classified cell must read 0 at -100 mV and 1 at +100 mV, every
        trial and every macro read must have resolved stage 2 before CLK
        falls, and BIT must agree with the stage-2 decision.
-     - macro bench; tests/test_benches.py
+     - macro bench classification at every corner (range ends); the
+       read checks are in the macro bench and tests/test_benches.py, but
+       the macro transient does not yet run to its end
    * - R2-3
      - The evaluation has no margin for a common threshold rise of the
        pair, which slows the discharge exponentially in weak inversion.

@@ -47,6 +47,7 @@ The first macro transients stopped at the release of PD or at a clock edge, with
 - ADDR corners were written at the falling edge's own times, and the tick breakpoints (entry 7) at the clock's own corners. Two breakpoints that differ only by rounding leave ngspice a step it cannot take. ADDR now moves 0.1 ns after the clock corner, as a flip-flop's output would, and the ticks sit 1 ns off the corners.
 - A step of 0.7 ns taken while VDDA_SW rose from 0.2 to 0.6 V left no converging point, and every smaller step after it failed too. The same happened across a clock fall. The macro bench now places 1 ns breakpoints for 150 ns after PD is released and for 40 ns after each clock fall.
 - With Gear integration and 10 ns steps the latch of the bit cell did not regenerate. The benches use trapezoidal integration.
+- Runs of the fast corner still stopped at a clock edge, where the solution had turned to NaN. Adding 0.1 fF from every node to ground (`cshunt=1e-16`) let the same deck run through to 8.5 us in two trials, with and without source impedances, while the deck without it stopped at 7.25 us. The benches keep this option.
 
 ## 7 Trapezoidal steps of 10 to 20 ns shift the offset
 
@@ -55,3 +56,23 @@ With trapezoidal integration and a 10 or 20 ns maximum step the offsets of draws
 ## 8 Slowed header gate left VDDA_SW off for 5.7 us
 
 To soften the power-up of VDDA_SW, the pull-down of the header's PD shifter (M6) was made weak (0.15/8 um) in a trial copy. The shifter is cross-coupled, so M6 then fought its PMOS load and the header turned on 5.7 us after PD was released. The trial was dropped, and the power-up is handled by the bench's breakpoints (entry 6). A soft start of the header, if one is wanted, needs a separate weak driver after the shifter.
+
+## 9 Stage-2 tail node driven to -2.6 V
+
+With the stage-2 current limit in the tail switch itself (Mt, 0.15/4 um, gate on clkb), node tp fell to -2.6 V at every rising CLKC edge, in the single-cell bench and in the macro.
+
+Cause: tp has almost no capacitance of its own, and the clock edge moved the large channel charge of the long switch into it.
+
+Fix: the limiter (Ml, 0.15/4 um) now sits at the rail with its gate on VSS, always on, and a short switch (Mt, 0.3/0.13 um) on clkb connects it to tp. The lowest tp in a typical trial is now +0.17 V, and the decision time is unchanged (73 ns at +5 mV).
+
+## 10 Macro transient still stops at a clock edge (open)
+
+The wake-up and 64 reads of the whole macro do not yet run to the end, so the rows macro_signs_typ, macro_signs, wake and active_current are not measured and stand in signoff/pending. The 64 classifications run at every corner. The attempts are recorded below.
+
+| Attempt | Setting | Result |
+|---|---|---|
+| 1 | Gear, 1 ns maximum step | stopped at the release of PD (1.0007 us, typ); with a slowed header gate (entry 8) it ran to 14.25 us, where an ADDR corner met a clock corner (entry 6) |
+| 2 | trapezoidal, 20 ns maximum step, breakpoints after each rising edge, the PD release and each falling edge, ADDR 0.1 ns after the clock corner | ran to 4 us in a trial deck at typ; the first whole bench run at typ stopped at 13.25 us and at fast at 7.25 us, with breakpoints that a stale copy of the tick function had put at the clock corners |
+| 3 | as 2 with the stale function removed and `cshunt=1e-16` | stopped at a clock fall, 1.75098 us at typ and 2.75098 us at slow (`signoff sim signoff/sanctum_key.toml macro`) |
+
+Each stop is a Newton failure that no smaller step recovers, reported at a node of the bench's clock buffer. A run of the periphery without the column, and a run of the column without the gating, pass the same events. The cost is also over budget, about 17 ms for each Newton iteration of the 3,145 transistors, so a whole run at typ would take about 15 to 20 minutes against 15.
