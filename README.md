@@ -30,25 +30,25 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-The figures below are schematic figures (no block is drawn yet). Offset, noise and power-down come from the offset, noise and pd benches of a `signoff run` at commit dad417b, which was stopped before its macro bench finished. The whole-macro transient does not yet run to its end (doc/failures.md, entry 10), so its rows are not measured. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+The figures below are schematic figures (no block is drawn yet), from the `.ci/run` of commit be3dfe0 on a clean clone (its `signoff run` ended SIGNOFF OPEN). The whole-macro transient does not yet run to its end (doc/failures.md, entry 10), so its rows are not measured. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Offset sigma, 40 draws (mV) | at least 10 | 14.72 | 14.77 | 14.72 |
-| Offset without mismatch (mV) | within 1.5 (stretch) | 0.00 | 0.00 | -0.15 |
-| Known-answer error, 10 mV shift (mV) | within 0.5 (project) | -0.10 | 0.00 | -0.10 |
-| Input-referred noise, estimate from .noise (mV rms) | at most 0.8 | 0.396 | 0.382 | 0.459 |
-| Integration window (ns) | none | 59.6 | 82.8 | 38.3 |
+| Offset sigma, 40 draws (mV) | at least 10 | 14.71 | 14.77 | 14.76 |
+| Offset without mismatch (mV) | within 1.5 (stretch) | -0.10 | 0.00 | -0.60 |
+| Known-answer error, 10 mV shift (mV) | within 0.5 (project) | 0.10 | 0.00 | 0.50 |
+| Input-referred noise, estimate from .noise (mV rms) | at most 0.8 | 0.388 | 0.375 | 0.449 |
+| Integration window (ns) | none | 62.2 | 86.0 | 40.2 |
 | Input pair gm/Id (1/V) | none | 29.0 | 33.3 | 23.1 |
-| Latest decision near balance (ns) | none | 79 | 114 | 48 |
-| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | 141 | 222 | 76 |
+| Latest decision near balance (ns) | none | 83 | 119 | 50 |
+| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | 148 | 231 | 80 |
 | Power-down current of VDDA (nA) | at most 50, fast | | | 4.97 |
 | Power-down leakage of VDD (nA) | reported | | | 12.1 |
 | Macro reads unequal to their cell's sign (bits) | 0 | not measured | not measured | not measured |
 | Wake-up to the first valid bit (us) | at most 20, slow | | not measured | |
 | Active current, both pins (uA) | at most 4, typ | not measured | | |
 
-The macro bench does classify all 64 cells of the macro draw at every corner, by four single-cell trials each (-100, -3, +3 and +100 mV).
+The macro bench does classify all 64 cells of the macro draw at every corner, by four single-cell trials each (-100, -3, +3 and +100 mV). The known-answer error at fast sits at its 0.5 mV bound: the 4 ns breakpoints were checked against 0.5 ns steps at slow only, where the integration window is twice as long.
 
 ## 3 Use
 
