@@ -75,5 +75,6 @@ The wake-up and 64 reads of the whole macro do not yet run to the end, so the ro
 | 2 | trapezoidal, 20 ns maximum step, breakpoints after each rising edge, the PD release and each falling edge, ADDR 0.1 ns after the clock corner | ran to 4 us in a trial deck at typ; the first whole bench run at typ stopped at 13.25 us and at fast at 7.25 us, with breakpoints that a stale copy of the tick function had put at the clock corners |
 | 3 | as 2 with the stale function removed and `cshunt=1e-16` | stopped at a clock fall, 1.75098 us at typ and 2.75098 us at slow (`signoff sim signoff/sanctum_key.toml macro`) |
 | 4 | the deck of attempt 3 at typ without `cshunt`, with Gear, and with 0.25 ns breakpoints for the first 4 ns of each fall | the first two stopped at clock falls, 6.75088 us and 9.75088 us; the third was stopped after 11 minutes of CPU without a failure, its progress not recorded |
+| 5 | attempt 3 with 0.25 ns breakpoints for the first 4.5 ns of each fall, in a scratch copy of the bench (not on main) | ran to 21.26 us at typ and stopped 9 ns after a rising edge, after 14.4 minutes of CPU (about 35 s for each us of transient) |
 
-Each stop is a Newton failure that no smaller step recovers, reported at a node of the bench's clock buffer. A run of the periphery without the column, and a run of the column without the gating, pass the same events. The cost is also over budget, about 17 ms for each Newton iteration of the 3,145 transistors, so a whole run at typ would take about 15 to 20 minutes against 15.
+Attempt 5 shows that short steps right after each clock fall move the stop much later, at a cost the budget does not allow. Each stop is a Newton failure that no smaller step recovers, reported at a node of the bench's clock buffer. A run of the periphery without the column, and a run of the column without the gating, pass the same events. The cost is also over budget, about 17 ms for each Newton iteration of the 3,145 transistors, so a whole run at typ would take well over its 15 minutes (about 40 minutes at the rate of attempt 5).
