@@ -12,12 +12,10 @@ sg13g2_and2_1 that make CLKC in the macro, and loads Q with an sg13g2_mux4_1 inp
 import os
 import re
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
 
 class BenchError(RuntimeError):
@@ -105,7 +103,7 @@ def tick_source(times_ns):
     return "\n".join(lines)
 
 
-def trial_circuit(corner, title, cell="sk_bitcell", extra=""):
+def trial_circuit(corner, title):
     high = HALF_PERIOD_NS - EDGE_NS
     return f"""* {title}
 .include {corner.header}
@@ -130,9 +128,9 @@ xcol   colclk clksw vdda vdda 0 sg13g2_lgcp_1
 xand   clkc rowclk colclk vdda 0 sg13g2_and2_1
 
 * cell and its mux load
-xdut   clkc inp inn q qb vdda 0 {cell}
+xdut   clkc inp inn q qb vdda 0 sk_bitcell
 xload  bit q 0 0 0 0 0 vdda 0 sg13g2_mux4_1
-{extra}
+
 * time-step control
 {tick_source(evaluation_ticks(CLOCK_DELAY_NS))}
 

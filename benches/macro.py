@@ -18,14 +18,12 @@ from dataclasses import dataclass, field
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, MAX_STEP_NS, SOLVER_OPTIONS, corner_from_environment,
                        evaluation_ticks, run_ngspice, settling_ticks, tagged, tick_source,
                        trial_circuit)
-from offset import read_trials, trial_lines
+from offset import DIVIDER, SCHEMATIC, read_trials, trial_lines
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
 
 CELLS = 64
-SCHEMATIC = ROOT / "build" / "netlists" / "sk_bitcell.spice"
-DIVIDER = ROOT / "build" / "netlists" / "sk_divider.spice"
 CLASS_STEPS = (-100e-3, -3e-3, 3e-3, 100e-3)
 SAMPLE_NS = CLOCK_DELAY_NS + 200
 
@@ -99,9 +97,6 @@ class Schedule:
 
     def read_edge(self, number):
         return self.first_read + number
-
-    def address_at_edge(self, edge):
-        return self.order[max(0, edge - self.first_read)]
 
 
 def make_schedule(signs):
