@@ -62,49 +62,154 @@ HALF_PERIOD_NS = 500
 EDGE_NS = 2
 
 # Time step
-# ngspice judges its step on absolute node voltages, which does not hold the
-# millivolt difference of nodes 1 and 2 while they discharge: a uniform 10 ns
-# step moved offsets by up to 3 mV. Breakpoints every 4 ns keep the step short
-# while a cell integrates and regenerates; 20 ns steps serve the rest. In the
-# macro, steps taken across a power-up or a clock fall also left ngspice with
-# no converging point, so those get 1 ns breakpoints as well.
-TICK_NS = 4
-TICK_WINDOW_NS = 150
+# ngspice judges its step on absolute node voltages, so it lets the step grow
+# to the maximum while nodes 1 and 2 discharge almost linearly, and then meets
+# the regeneration of stage 2 in one long step. The kit's PSP devices (OSDI)
+# take their voltages from the last Newton iterate, so a Newton solve that
+# fails there is retried from the failed iterate and no smaller step recovers.
+# Breakpoints fixed this at a high cost, because each one cuts the next step to
+# a tenth of the gap. The pacer below instead drives three bench-only
+# capacitors with sine currents, switched on by windows, so that the truncation
+# error test itself keeps the step short: near clock and power edges, while a
+# cell integrates, and while it decides. It is connected to nothing of the
+# macro and changes no current of it.
 MAX_STEP_NS = 20
+EDGE_STEP_NS = 0.1
+EDGE_LEAD_NS = 0.2
+EDGE_TAIL_NS = 1.5
+RAMP_NS = 0.2
 
-# Integration
-# Trapezoidal, because Gear damped the latch at long steps. In the macro the
-# solution at some clock edges turned to NaN and no step recovered; 0.1 fF from
-# every node to ground (far below any wire load) let those runs through.
-SOLVER_OPTIONS = "method=trap cshunt=1e-16"
+# Pacer calibration
+# A sine current of amplitude C w A into C swings A volts. Its current sets the
+# truncation tolerance (reltol times the current), so the step it allows does
+# not depend on A, and it settles near 0.8 / w; PACER_GAIN sets w from the
+# step wanted. A window must open where the step is already short enough to
+# follow the sine, so the cell windows below step down in stages.
+PACER_FARAD = 1e-12
+PACER_VOLT = 10
+PACER_GAIN = 0.8
+
+# Cell windows, each (name, signal, bottom, top, step in ns); a negative level
+# is taken below VDD. The first opens with the cell's own clock, inside the
+# edge window, because a window that opens while the step is already longer
+# than half its sine period is not seen. The next step down by less than 2.5
+# times each as the lower of nodes 1 and 2 falls, and these close once stage 2
+# has swung to 90 % of the supply. The last follows the higher of nodes 3 and
+# 4, so the SR latch and the bit path regenerate within short steps. The
+# logistic edges are 5 mV wide (20 mV on the clock).
+CELL_WINDOWS = (
+    ("integrate", "clock", None, None, 3.0),
+    ("approach", "low", 0.1, 0.85, 1.2),
+    ("decide", "low", 0.1, 0.7, 0.45),
+    ("latch", "high", 0.3, -0.04, 0.2),
+)
+WINDOW_WIDTH = 0.005
+CLOCK_WIDTH = 0.02
+DECIDED_FRACTION = 0.9
+
+SOLVER_OPTIONS = "method=trap klu"
 
 
-def evaluation_ticks(rise_ns):
-    """Breakpoint times while a cell evaluates after a rising edge at rise_ns.
+def edge_windows(corners_ns, tail_ns=EDGE_TAIL_NS):
+    """(start, end) windows in ns around source corners."""
+    return [(corner - EDGE_LEAD_NS, corner + tail_ns) for corner in corners_ns]
 
-    They sit 1 ns off the clock corners: two breakpoints that differ only by
-    rounding make ngspice stop with "timestep too small".
+
+def merged(windows):
+    """Sorted windows with overlaps, and gaps shorter than two ramps, joined."""
+    joined = []
+    for begin, end in sorted(windows):
+        if joined and begin <= joined[-1][1] + 2 * RAMP_NS:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], end))
+        else:
+            joined.append((begin, end))
+    return joined
+
+
+def pwl_envelope(name, windows_ns, start_ns=0.0):
+    """A 0/1 PWL source that is 1 inside the windows, in time from start_ns."""
+    points = []
+    for begin, end in merged(windows_ns):
+        begin, end = begin - start_ns, end - start_ns
+        if end <= 0:
+            continue
+        if begin - RAMP_NS <= 0:
+            points = [(0.0, 1)]
+        else:
+            points = points or [(0.0, 0)]
+            points += [(begin - RAMP_NS, 0), (begin, 1)]
+        points += [(end, 1), (end + RAMP_NS, 0)]
+    words = [f"{time:.4f}n {value}" for time, value in points or [(0.0, 0)]]
+    lines = [f"v{name} {name} 0 pwl({words[0]}"]
+    lines += ["+ " + " ".join(words[k:k + 8]) for k in range(1, len(words), 8)]
+    lines[-1] += ")"
+    return lines
+
+
+def sine_pacer(name, node, step_ns, envelope, refine):
+    omega = PACER_GAIN / (step_ns * refine * 1e-9)
+    amplitude = PACER_FARAD * omega * PACER_VOLT
+    return f"{name} 0 {node} i = {amplitude:.6g}*{envelope}*sin({omega:.6g}*time)"
+
+
+def pacer_node(node, step_ns, refine):
+    omega = PACER_GAIN / (step_ns * refine * 1e-9)
+    return [f"c{node} {node} 0 {PACER_FARAD:g}", f"r{node} {node} 0 {1e3 / (PACER_FARAD * omega):.6g}"]
+
+
+def logistic(value, level, width, rising=True):
+    sign = "-" if rising else ""
+    return f"(1/(1+exp({sign}(({value})-{level:.4f})/{width})))"
+
+
+def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
+    """Netlist lines of the step pacer.
+
+    windows_ns are (start, end) edge windows in absolute ns, cells the
+    (instance path, clock node) of each cell whose nodes 1 to 4 open the
+    cell windows. refine < 1 shortens every step in proportion.
     """
-    return [rise_ns - 1 + TICK_NS * k for k in range(TICK_WINDOW_NS // TICK_NS + 1)]
-
-
-def settling_ticks(event_ns, window_ns):
-    """Breakpoints every 1 ns, half a ns off the event's corners."""
-    return [event_ns - 0.5 + k for k in range(int(window_ns) + 1)]
-
-
-def tick_source(times_ns):
-    """A bench-only PWL source, off the circuit, whose corners are breakpoints."""
-    times = sorted({round(time, 3) for time in times_ns if time > 0})
-    points = [f"{time:g}n {0.001 * (number % 2):g}" for number, time in enumerate(times)]
-    lines = ["vtick tick 0 pwl(0 0"]
-    lines += ["+ " + " ".join(points[k:k + 16]) for k in range(0, len(points), 16)]
-    lines += ["+ )", "rtick tick 0 1meg"]
+    lines = ["* time-step pacer, bench only"]
+    lines += pwl_envelope("pace_env", windows_ns, start_ns)
+    lines.append(sine_pacer("bpace_edge", "pace_edge", EDGE_STEP_NS, "v(pace_env)", refine))
+    lines += pacer_node("pace_edge", EDGE_STEP_NS, refine)
+    for window, signal, bottom, top, step in CELL_WINDOWS:
+        node = f"pace_{window}"
+        for number, (cell, clock) in enumerate(cells):
+            low = f"min(v({cell}.n1),v({cell}.n2))"
+            swing = f"abs(v({cell}.n3)-v({cell}.n4))"
+            undecided = logistic(swing, DECIDED_FRACTION * vdd, WINDOW_WIDTH, rising=False)
+            if signal == "clock":
+                inside = logistic(f"v({clock})", vdd / 2, CLOCK_WIDTH) + "*" + undecided
+            elif signal == "low":
+                inside = "*".join([logistic(low, top, WINDOW_WIDTH, rising=False),
+                                   logistic(low, bottom, WINDOW_WIDTH), undecided])
+            else:
+                high = f"max(v({cell}.n3),v({cell}.n4))"
+                inside = "*".join([logistic(high, bottom, WINDOW_WIDTH),
+                                   logistic(high, vdd + top, WINDOW_WIDTH, rising=False)])
+            lines.append(sine_pacer(f"b{node}{number}", node, step, inside, refine))
+        lines += pacer_node(node, step, refine)
     return "\n".join(lines)
 
 
-def trial_circuit(corner, title):
+def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0):
+    """The cell as the macro clocks and loads it, for one read or two.
+
+    force, when not zero, is added to INP for the first read only, so the
+    second read follows a stored bit of that sign. Without the pacer the
+    caller must bound the step itself.
+    """
     high = HALF_PERIOD_NS - EDGE_NS
+    period = 2 * HALF_PERIOD_NS
+    inputs = "vp     inp vcm dc 0"
+    edges = [CLOCK_DELAY_NS, CLOCK_DELAY_NS + EDGE_NS]
+    if force:
+        release = CLOCK_DELAY_NS + HALF_PERIOD_NS + 4 * EDGE_NS
+        inputs = (f"vp     inp first dc 0\n"
+                  f"vforce first vcm pwl(0 {force} {release}n {force} {release + EDGE_NS}n 0)")
+        edges += [edge + offset for edge in edges for offset in (HALF_PERIOD_NS, period)]
+    step_control = pacer(edge_windows(edges), [("xdut", "clkc")], corner.vdd, refine=refine) if paced else ""
     return f"""* {title}
 .include {corner.header}
 .include {corner.netlist}
@@ -115,11 +220,11 @@ vlogic vlogic 0 {corner.vdd_logic}
 
 * common mode and input step
 xdiv   vdda vcm 0 sk_divider
-vp     inp vcm dc 0
+{inputs}
 vn     vcm inn dc 0
 
 * clock path of the macro
-vclk   clkin 0 pulse(0 {corner.vdd_logic} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {high}n {2 * HALF_PERIOD_NS}n)
+vclk   clkin 0 pulse(0 {corner.vdd_logic} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {high}n {period}n)
 xbuf   clkbuf clkin vlogic 0 sg13g2_buf_1
 xshift clkbuf clkls vlogic vdda 0 sk_levelshift
 xclk   clksw clkls vdda 0 sg13g2_buf_1
@@ -131,8 +236,7 @@ xand   clkc rowclk colclk vdda 0 sg13g2_and2_1
 xdut   clkc inp inn q qb vdda 0 sk_bitcell
 xload  bit q 0 0 0 0 0 vdda 0 sg13g2_mux4_1
 
-* time-step control
-{tick_source(evaluation_ticks(CLOCK_DELAY_NS))}
+{step_control}
 
 .ic v(q)=0 v(qb)={corner.vdd}
 .options {SOLVER_OPTIONS}
@@ -161,13 +265,32 @@ def run_ngspice(deck_text, folder, name, minutes=10, may_fail=None):
         raise BenchError(f"{deck} ran over {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     allowed = re.compile(rf"(?i)measure\s+({may_fail})\b|meas\w*\s+tran\s+({may_fail})\b|&({may_fail}):") if may_fail else None
     for line in text.splitlines():
         if ERROR.search(line) and not (allowed and allowed.search(line)):
             raise BenchError(f"ngspice on {deck}: {line.strip()}; see {log}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     return text
+
+
+# A paced run that stops is run again with every paced step halved, then
+# quartered. The macro's segments do the same (benches/segments.py).
+REFINEMENTS = (1.0, 0.5, 0.25)
+STOPPED = re.compile(r"Timestep too small|simulation interrupted")
+
+
+def run_paced(build, folder, name, notes, minutes=10, may_fail=None):
+    """Run the deck that build(refine) writes, refining the pacer after a stop."""
+    for attempt, refine in enumerate(REFINEMENTS):
+        label = name if not attempt else f"{name}_refine{refine:g}"
+        try:
+            return run_ngspice(build(refine), folder, label, minutes, may_fail)
+        except BenchError as error:
+            if not STOPPED.search(str(error)) or attempt == len(REFINEMENTS) - 1:
+                raise
+            notes.append(f"{name} stopped ({STOPPED.search(str(error)).group(0)}); "
+                         f"run again with paced steps times {REFINEMENTS[attempt + 1]:g}")
 
 
 def tagged(text, tag):

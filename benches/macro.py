@@ -11,14 +11,13 @@ transient then releases PD, runs the clock through the wake-up and makes
 64 reads, one per cycle, starting at a judged cell.
 """
 
-import resource
 import sys
 from dataclasses import dataclass, field
 
-from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, MAX_STEP_NS, SOLVER_OPTIONS, corner_from_environment,
-                       evaluation_ticks, run_ngspice, settling_ticks, tagged, tick_source,
-                       trial_circuit)
+from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows,
+                       run_paced, tagged, trial_circuit)
 from offset import DIVIDER, SCHEMATIC, read_trials, trial_lines
+from segments import Source, Transient, average, crossing, maximum, run_transient, value_at
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
@@ -31,13 +30,21 @@ SAMPLE_NS = CLOCK_DELAY_NS + 200
 PERIOD = 1.0
 FIRST_RISE = 0.25
 PD_RELEASE = 1.0
-WAKE_ALLOWANCE = 5.0
+WAKE_ALLOWANCE = 2.0
 EDGE = 0.002
 ADDRESS_DELAY = 0.0001
 SAMPLE_BEFORE_FALL = 0.005
 SUPPLY_TOLERANCE = 0.01
 VCM_TOLERANCE = 1e-3
 STRAY_FRACTION = 0.3
+
+# Transient
+# The header, the shifters and every SR latch power up within the first tens
+# of ns after PD is released, so that stretch is paced like a clock edge.
+POWER_UP = 0.06
+SEGMENT_CYCLES = 8
+QUIET_BEFORE_RISE = 0.1
+QUIET_STEP_NS = 50
 
 
 # ----------------------------------------------------------------------------
@@ -59,7 +66,7 @@ def classify(trials):
     return 0
 
 
-def classification(corner, cell_draw, divider_draw):
+def classification(corner, cell_draw, divider_draw, notes):
     lines = [".control", "set numdgt=12"]
     lines += divider_draw.alters("macro", 0, "xdiv", corner.netlist)
     for cell in range(CELLS):
@@ -68,8 +75,9 @@ def classification(corner, cell_draw, divider_draw):
             lines += [f"let vm = {step}", trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS), "destroy all"]
     readback = cell_draw.readback("macro", CELLS - 1, "xdut", corner.netlist)
     lines += [*readback[0], ".endc", ".end", ""]
-    text = run_ngspice(trial_circuit(corner, "macro cell classification") + "\n".join(lines),
-                       corner.folder, "classify")
+    control = "\n".join(lines)
+    text = run_paced(lambda refine: trial_circuit(corner, "macro cell classification", refine=refine) + control,
+                     corner.folder, "classify", notes)
     draw.check_readback(text, readback[1], readback[2])
     trials = read_trials(tagged(text, "trial"), corner.vdd)
     count = len(CLASS_STEPS)
@@ -111,98 +119,58 @@ def make_schedule(signs):
     return Schedule(order, first, rises)
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6f}u {value}" for time, value in points) + ")"
-
-
 def address_sources(schedule, level):
     """One PWL per address bit; ADDR moves at the falling edge before each read.
 
-    The move starts 0.1 ns after the clock's corner, as a flip-flop's would:
-    breakpoints that differ only by rounding stop ngspice.
+    The move starts 0.1 ns after the clock's corner, as a flip-flop's would.
     """
     sources = []
     for bit in range(6):
         value = (schedule.order[0] >> bit) & 1
-        points = [(0, value * level)]
+        points = [(0.0, value * level)]
         for number in range(1, CELLS):
             change = schedule.fall(schedule.read_edge(number) - 1) + ADDRESS_DELAY
             new = (schedule.order[number] >> bit) & 1
             if new != value:
-                points += [(change, value * level), (change + EDGE, new * level)]
+                points += [(change * 1e-6, value * level), ((change + EDGE) * 1e-6, new * level)]
                 value = new
-        sources.append(f"vaddr{bit} addrin{bit} 0 {pwl(points)}")
+        sources.append(Source(f"vaddr{bit}", f"addrin{bit}", points))
     return sources
 
 
+def clock_source(schedule, level):
+    points = [(0.0, 0.0)]
+    for rise in schedule.rises:
+        fall = rise + PERIOD / 2
+        points += [(rise * 1e-6, 0.0), ((rise + EDGE) * 1e-6, level),
+                   (fall * 1e-6, level), ((fall + EDGE) * 1e-6, 0.0)]
+    return Source("vclk", "clkin", points)
+
+
+def macro_windows(schedule):
+    """Edge windows (ns): the power-up after PD release, every clock and address corner."""
+    corners = []
+    for rise in schedule.rises:
+        fall = rise + PERIOD / 2
+        corners += [rise, rise + EDGE, fall, fall + EDGE + ADDRESS_DELAY]
+    windows = edge_windows([corner * 1000 for corner in corners])
+    windows.append((PD_RELEASE * 1000 - 0.2, (PD_RELEASE + POWER_UP) * 1000))
+    return windows
+
+
 # ----------------------------------------------------------------------------
-# Macro deck
+# Macro transient
 # ----------------------------------------------------------------------------
 
-def macro_ticks(schedule):
-    """Breakpoints while VDDA_SW powers up, after each clock fall and while a cell evaluates."""
-    times = settling_ticks(PD_RELEASE * 1000, 150)
-    for edge, rise in enumerate(schedule.rises):
-        times += evaluation_ticks(rise * 1000)
-        times += settling_ticks(schedule.fall(edge) * 1000, 40)
-    return times
+def cell_path(cell):
+    return f"xdut.xcol.xcell{cell}"
 
 
-def macro_deck(corner, schedule, alters, readback):
+def macro_transient(corner, schedule, alters, readback):
     level = corner.vdd_logic
-    high = PERIOD / 2 - EDGE
-    cells = [f"xdut.xcol.xcell{cell}" for cell in range(CELLS)]
-    saves = ["v(bit)", "v(pd)", "v(clk)", "v(xdut.vcm)", "v(xdut.vdda_sw)", "i(vdda)", "i(vdd)"]
-    saves += [f"v(xdut.clkc{cell})" for cell in range(CELLS)]
-    saves += [f"v({path}.n3) v({path}.n4)" for path in cells]
-    half = corner.vdd / 2
-
-    measures = []
-    for number in range(CELLS):
-        edge = schedule.read_edge(number)
-        cell = schedule.order[number]
-        at = schedule.fall(edge) - SAMPLE_BEFORE_FALL
-        start = schedule.fall(edge - 1)
-        measures += [
-            f"meas tran bit{number} find v(bit) at={at:.6f}u",
-            f"meas tran up{number} find v({cells[cell]}.n3) at={at:.6f}u",
-            f"meas tran down{number} find v({cells[cell]}.n4) at={at:.6f}u",
-            f"meas tran pulse{number} max v(xdut.clkc{cell}) from={start:.6f}u to={schedule.fall(edge) + 0.1:.6f}u",
-        ]
-    for cell in range(CELLS):
-        number = schedule.order.index(cell)
-        edge = schedule.read_edge(number)
-        begin = PD_RELEASE if number == 0 else schedule.fall(edge - 1)
-        end = schedule.fall(edge) + 0.1
-        if begin - PD_RELEASE > 0.01:
-            measures.append(f"meas tran before{cell} max v(xdut.clkc{cell}) from={PD_RELEASE:.6f}u to={begin:.6f}u")
-        if schedule.stop - end > 0.01:
-            measures.append(f"meas tran after{cell} max v(xdut.clkc{cell}) from={end:.6f}u to={schedule.stop:.6f}u")
-    first = cells[schedule.order[0]]
-    measures.append(f"let s34 = v({first}.n3) + v({first}.n4)")
-    for edge in range(1, schedule.first_read + 1):
-        before = schedule.rises[edge] - SAMPLE_BEFORE_FALL
-        measures += [
-            f"meas tran vcm{edge} find v(xdut.vcm) at={before:.6f}u",
-            f"meas tran rail{edge} find v(xdut.vdda_sw) at={before:.6f}u",
-            f"meas tran wake{edge} when s34={half} rise=1 td={schedule.rises[edge]:.6f}u",
-            f"meas tran wakeq{edge} find v({first}.n3) at={schedule.fall(edge) - SAMPLE_BEFORE_FALL:.6f}u",
-        ]
-    for edge in range(schedule.first_read + 1, len(schedule.rises)):
-        before = schedule.rises[edge] - SAMPLE_BEFORE_FALL
-        measures += [f"meas tran vcm{edge} find v(xdut.vcm) at={before:.6f}u",
-                     f"meas tran rail{edge} find v(xdut.vdda_sw) at={before:.6f}u"]
-    window = (schedule.fall(schedule.first_read - 1), schedule.fall(schedule.read_edge(CELLS - 1)))
-    measures += [
-        f"meas tran ivdda avg i(vdda) from={window[0]:.6f}u to={window[1]:.6f}u",
-        f"meas tran ivdd avg i(vdd) from={window[0]:.6f}u to={window[1]:.6f}u",
-        f"meas tran pdrelease when v(pd)={level / 2} fall=1",
-    ]
-
     ports = " ".join(f"addr{bit}" for bit in range(6))
     buffers = [f"xbaddr{bit} addr{bit} addrin{bit} vbench 0 sg13g2_buf_1" for bit in range(6)]
-    return "\n".join([
-        "* macro wake-up and 64 reads",
+    body = "\n".join([
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT}/spice/sk_column.spice",
@@ -215,51 +183,92 @@ def macro_deck(corner, schedule, alters, readback):
         f"vbench vbench 0 {level}",
         "",
         "* controller outputs through the bench's own buffers",
-        f"vclk   clkin 0 pulse(0 {level} {FIRST_RISE}u {EDGE}u {EDGE}u {high}u {PERIOD}u)",
-        f"vpd    pdin  0 {pwl([(0, level), (PD_RELEASE, level), (PD_RELEASE + EDGE, 0)])}",
-        *address_sources(schedule, level),
         "xbclk  clk clkin vbench 0 sg13g2_buf_1",
         "xbpd   pd  pdin  vbench 0 sg13g2_buf_1",
         *buffers,
         "",
         f"xdut analog logic 0 clk pd {ports} bit sanctum_key",
         "xbit  bitout bit vbench 0 sg13g2_buf_1",
-        "",
-        "* time-step control",
-        tick_source(macro_ticks(schedule)),
-        "",
-        f".options {SOLVER_OPTIONS}",
-        ".save " + " ".join(saves),
-        ".control",
-        "set numdgt=10",
-        *alters,
-        f"tran {MAX_STEP_NS}n {schedule.stop:.6f}u",
-        *measures,
-        *readback[0],
-        ".endc",
-        ".end",
-        "",
     ])
+    sources = [clock_source(schedule, level),
+               Source("vpd", "pdin", [(0.0, level), (PD_RELEASE * 1e-6, level), ((PD_RELEASE + EDGE) * 1e-6, 0.0)]),
+               *address_sources(schedule, level)]
+    keep = ["time", "v(bit)", "v(pd)", "v(xdut.vcm)", "v(xdut.vdda_sw)", "i(vdda)", "i(vdd)"]
+    keep += [f"v(xdut.clkc{cell})" for cell in range(CELLS)]
+    keep += [f"v({cell_path(cell)}.{node})" for cell in range(CELLS) for node in ("n3", "n4")]
+    return Transient(corner.folder, "macro", body, sources, macro_windows(schedule),
+                     evaluations(schedule), corner.vdd, alters, readback, keep[1:], QUIET_STEP_NS)
+
+
+def evaluations(schedule):
+    """(cell path, clock node, begin_s, end_s) of every evaluation the schedule asks for.
+
+    The first cell is addressed from PD release on, so it evaluates at every
+    edge of the wake-up as well.
+    """
+    margin = 0.1
+    first = schedule.order[0]
+    cells = [(cell_path(first), f"xdut.clkc{first}", PD_RELEASE * 1e-6,
+              (schedule.fall(schedule.first_read) + margin) * 1e-6)]
+    for number in range(1, CELLS):
+        edge, cell = schedule.read_edge(number), schedule.order[number]
+        cells.append((cell_path(cell), f"xdut.clkc{cell}", (schedule.rises[edge] - margin) * 1e-6,
+                      (schedule.fall(edge) + margin) * 1e-6))
+    return cells
+
+
+def segment_boundaries(schedule):
+    """Quiet instants, 100 ns before a rising edge, every SEGMENT_CYCLES cycles."""
+    return [(schedule.rises[edge] - QUIET_BEFORE_RISE) * 1e-6
+            for edge in range(SEGMENT_CYCLES, len(schedule.rises), SEGMENT_CYCLES)]
+
+
+def measures(waves, schedule, vdd, vdd_logic):
+    """The figures that judge() reads, named as the reads, cells and edges they belong to."""
+    time = waves.time
+    at = {}
+    first = cell_path(schedule.order[0])
+    for number in range(CELLS):
+        edge = schedule.read_edge(number)
+        cell = schedule.order[number]
+        sample = (schedule.fall(edge) - SAMPLE_BEFORE_FALL) * 1e-6
+        at[f"bit{number}"] = value_at(time, waves["v(bit)"], sample)
+        at[f"up{number}"] = value_at(time, waves[f"v({cell_path(cell)}.n3)"], sample)
+        at[f"down{number}"] = value_at(time, waves[f"v({cell_path(cell)}.n4)"], sample)
+        at[f"pulse{number}"] = maximum(time, waves[f"v(xdut.clkc{cell})"], schedule.fall(edge - 1) * 1e-6,
+                                       (schedule.fall(edge) + 0.1) * 1e-6)
+    for cell in range(CELLS):
+        number = schedule.order.index(cell)
+        edge = schedule.read_edge(number)
+        begin = PD_RELEASE if number == 0 else schedule.fall(edge - 1)
+        end = schedule.fall(edge) + 0.1
+        clock = waves[f"v(xdut.clkc{cell})"]
+        if begin - PD_RELEASE > 0.01:
+            at[f"before{cell}"] = maximum(time, clock, PD_RELEASE * 1e-6, begin * 1e-6)
+        if schedule.stop - end > 0.01:
+            at[f"after{cell}"] = maximum(time, clock, end * 1e-6, schedule.stop * 1e-6)
+    decision = waves[f"v({first}.n3)"] + waves[f"v({first}.n4)"]
+    for edge in range(1, len(schedule.rises)):
+        before = (schedule.rises[edge] - SAMPLE_BEFORE_FALL) * 1e-6
+        at[f"vcm{edge}"] = value_at(time, waves["v(xdut.vcm)"], before)
+        at[f"rail{edge}"] = value_at(time, waves["v(xdut.vdda_sw)"], before)
+        if edge <= schedule.first_read:
+            at[f"wake{edge}"] = crossing(time, decision, vdd / 2, schedule.rises[edge] * 1e-6)
+            at[f"wakeq{edge}"] = value_at(time, waves[f"v({first}.n3)"],
+                                          (schedule.fall(edge) - SAMPLE_BEFORE_FALL) * 1e-6)
+    window = (schedule.fall(schedule.first_read - 1) * 1e-6, schedule.fall(schedule.read_edge(CELLS - 1)) * 1e-6)
+    at["ivdda"] = average(time, waves["i(vdda)"], *window)
+    at["ivdd"] = average(time, waves["i(vdd)"], *window)
+    at["pdrelease"] = crossing(time, waves["v(pd)"], vdd_logic / 2, 0.0, rising=False)
+    return at
 
 
 # ----------------------------------------------------------------------------
 # Judging the run
 # ----------------------------------------------------------------------------
 
-def measured(text, name):
-    """The value of a named measure, or None when it failed or is absent."""
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
-            try:
-                return float(words[2])
-            except ValueError:
-                raise BenchError(f"unreadable measure line: {line.strip()}") from None
-    return None
-
-
-def required(text, name):
-    value = measured(text, name)
+def required(at, name):
+    value = at.get(name)
     if value is None:
         raise BenchError(f"measure {name} found nothing")
     return value
@@ -276,17 +285,17 @@ class Result:
     vdd_current: float
 
 
-def judge(text, schedule, signs, vdd, vdd_logic, table=None):
+def judge(at, schedule, signs, vdd, vdd_logic, table=None):
     reads = wrong = judged = stray = 0
     for number in range(CELLS):
         cell = schedule.order[number]
-        pulse = required(text, f"pulse{number}")
-        up, down = required(text, f"up{number}"), required(text, f"down{number}")
+        pulse = required(at, f"pulse{number}")
+        up, down = required(at, f"up{number}"), required(at, f"down{number}")
         if pulse < 0.9 * vdd:
             continue
         if abs(up - down) < 0.8 * vdd:
             raise BenchError(f"read {number} (cell {cell}) has not resolved before CLK falls")
-        bit = required(text, f"bit{number}") > vdd_logic / 2
+        bit = required(at, f"bit{number}") > vdd_logic / 2
         if bit != (up > down):
             raise BenchError(f"read {number} (cell {cell}): BIT differs from the cell's decision")
         reads += 1
@@ -299,32 +308,32 @@ def judge(text, schedule, signs, vdd, vdd_logic, table=None):
             table.append(f"{number:4d} {cell:4d}  {sign:12s} {int(bit):3d}  {verdict}")
     for cell in range(CELLS):
         for name in (f"before{cell}", f"after{cell}"):
-            peak = measured(text, name)
+            peak = at.get(name)
             if peak is not None and peak > STRAY_FRACTION * vdd:
                 stray += 1
 
     # Wake: first rising edge after VDDA_SW and VCM have settled for good
     edges = range(1, len(schedule.rises))
-    final_vcm = sum(required(text, f"vcm{edge}") for edge in edges[-10:]) / 10
+    final_vcm = sum(required(at, f"vcm{edge}") for edge in edges[-10:]) / 10
     settled = None
     for edge in edges:
-        good = (abs(required(text, f"vcm{edge}") - final_vcm) < VCM_TOLERANCE
-                and abs(required(text, f"rail{edge}") - vdd) < SUPPLY_TOLERANCE * vdd)
+        good = (abs(required(at, f"vcm{edge}") - final_vcm) < VCM_TOLERANCE
+                and abs(required(at, f"rail{edge}") - vdd) < SUPPLY_TOLERANCE * vdd)
         if good and settled is None:
             settled = edge
         elif not good:
             settled = None
     if settled is None or settled > schedule.first_read:
         raise BenchError("VDDA_SW and VCM had not settled by the first scheduled read")
-    decided = required(text, f"wake{settled}")
+    decided = required(at, f"wake{settled}")
     if decided > schedule.fall(settled) * 1e-6:
         raise BenchError("the first read after wake-up did not decide before CLK fell")
     first = schedule.order[0]
     if signs[first]:
-        wrong += (required(text, f"wakeq{settled}") > vdd / 2) != (signs[first] > 0)
-    wake = decided - required(text, "pdrelease")
+        wrong += (required(at, f"wakeq{settled}") > vdd / 2) != (signs[first] > 0)
+    wake = decided - required(at, "pdrelease")
     return Result(wrong, judged, reads, stray, wake,
-                  -required(text, "ivdda"), -required(text, "ivdd"))
+                  -required(at, "ivdda"), -required(at, "ivdd"))
 
 
 def main():
@@ -332,21 +341,24 @@ def main():
     cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
     divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
 
-    signs = classification(corner, cell_draw, divider_draw)
+    notes = []
+    signs = classification(corner, cell_draw, divider_draw, notes)
     schedule = make_schedule(signs)
 
     alters = divider_draw.alters("macro", 0, "xdut.xdiv", corner.netlist)
     for cell in range(CELLS):
-        alters += cell_draw.alters("macro", cell, f"xdut.xcol.xcell{cell}", corner.netlist)
-    readback = cell_draw.readback("macro", 0, "xdut.xcol.xcell0", corner.netlist)
+        alters += cell_draw.alters("macro", cell, cell_path(cell), corner.netlist)
+    readback = cell_draw.readback("macro", 0, cell_path(0), corner.netlist)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run_ngspice(macro_deck(corner, schedule, alters, readback), corner.folder, "macro",
-                       minutes=40, may_fail=r"wake\d+")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    draw.check_readback(text, readback[1], readback[2])
+    run = macro_transient(corner, schedule, alters, readback[0])
+    waves, logs, statistics = run_transient(run, segment_boundaries(schedule), schedule.stop * 1e-6)
+    for text in logs:
+        draw.check_readback(text, readback[1], readback[2])
+    for note in notes + statistics.notes:
+        print(f"note: {note}")
     table = []
-    result = judge(text, schedule, signs, corner.vdd, corner.vdd_logic, table)
+    result = judge(measures(waves, schedule, corner.vdd, corner.vdd_logic), schedule, signs,
+                   corner.vdd, corner.vdd_logic, table)
     (corner.folder / "reads.txt").write_text(
         "read cell  offset       bit  verdict\n" + "\n".join(table) + "\n")
     if result.reads != CELLS:
@@ -360,7 +372,11 @@ def main():
     print(f"active_vdda_ua = {result.vdda_current * 1e6:.4f}")
     print(f"active_vdd_ua = {result.vdd_current * 1e6:.4f}")
     print(f"active_ua = {(result.vdda_current + result.vdd_current) * 1e6:.4f}")
-    print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
+    print(f"transient_cpu_s = {statistics.cpu_s:.1f}")
+    print(f"newton_iterations = {statistics.iterations}")
+    print(f"time_points = {statistics.points}")
+    print(f"segments = {statistics.segments}")
+    print(f"segment_reruns = {statistics.reruns}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 from cellbench import (BenchError, CLOCK_DELAY_NS, corner_from_environment,
-                       run_ngspice, tagged, trial_circuit)
+                       run_ngspice, run_paced, tagged, trial_circuit)
 
 READ_STEP = 1e-3
 START_HZ = 1e3
@@ -105,7 +105,11 @@ echo point $&tclk $&tdec $&vdec $&qv
 .endc
 .end
 """
-    text = run_ngspice(trial_circuit(corner, "noise decision point") + control, corner.folder, "point")
+    notes = []
+    text = run_paced(lambda refine: trial_circuit(corner, "noise decision point", refine=refine) + control,
+                     corner.folder, "point", notes)
+    for note in notes:
+        print(f"note: {note}")
     rows = tagged(text, "point")
     if len(rows) != 1 or len(rows[0]) != 4:
         raise BenchError("decision point not printed")

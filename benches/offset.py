@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass
 
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, HALF_PERIOD_NS, MAX_STEP_NS,
-                       corner_from_environment, run_ngspice, tagged, trial_circuit)
+                       corner_from_environment, run_paced, tagged, trial_circuit)
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
@@ -36,28 +36,37 @@ KNOWN_TOLERANCE = 0.5e-3
 LATE_SIGMAS = 4
 LATE_STEP = 3e-3
 
+# Checks of the bench itself
+# Two draws are searched again with a fixed 0.1 ns step and no pacer; a read
+# after a stored 1 and after a stored 0 is searched on the undrawn cell.
+REFERENCE_DRAWS = ("mc01", "mc02")
+NOTES = []
+REFERENCE_STEP_NS = 0.1
+FORCE = 0.1
+
 
 # ----------------------------------------------------------------------------
 # Control section
 # ----------------------------------------------------------------------------
 
-def trial_lines(corner, vd_expression, sample_ns, stop_ns):
+def trial_lines(corner, vd_expression, sample_ns, stop_ns, read=1, step_ns=MAX_STEP_NS):
     half = corner.vdd / 2
     return f"""  let half = {vd_expression} / 2
   alter vp dc = half
   alter vn dc = half
-  tran {MAX_STEP_NS}n {stop_ns + 5}n
+  tran {step_ns}n {stop_ns + 5}n
   let s34 = v(xdut.n3) + v(xdut.n4)
-  meas tran tclk when v(clkc)={half} rise=1
-  meas tran tdec when s34={half} rise=1
+  meas tran tclk when v(clkc)={half} rise={read}
+  meas tran tdec when s34={half} rise={read}
   meas tran qv find v(q) at={sample_ns}n
   meas tran n3v find v(xdut.n3) at={sample_ns}n
   meas tran n4v find v(xdut.n4) at={sample_ns}n
   echo trial $&vm $&qv $&n3v $&n4v $&tclk $&tdec"""
 
 
-def search_control(corner, alters, readback):
-    trial = trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS)
+def search_control(corner, alters, readback, read=1, step_ns=MAX_STEP_NS):
+    sample = SAMPLE_NS + (read - 1) * 2 * HALF_PERIOD_NS
+    trial = trial_lines(corner, "vm", sample, sample, read, step_ns)
     return "\n".join([".control", "set numdgt=12", *alters, f"""let vm = {LOW_END}
 {trial}
 destroy all
@@ -128,10 +137,25 @@ def bisect(trials, low=LOW_END, high=HIGH_END, count=BISECTIONS):
     return Search(offset=-(low + high) / 2, decision=trials[-1][2], trials=len(trials))
 
 
-def run_search(corner, name, alters, readback=None):
-    deck = trial_circuit(corner, f"offset search {name}")
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise BenchError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def run_search(corner, name, alters, readback=None, force=0.0, reference=False):
+    """One bisection. force > 0 or < 0 searches a second read after a first
+    read forced to 1 or 0; reference drops the pacer for a fixed short step."""
     lines = readback[0] if readback else []
-    text = run_ngspice(deck + search_control(corner, alters, lines), corner.folder, name)
+    read = 2 if force else 1
+    step = REFERENCE_STEP_NS if reference else MAX_STEP_NS
+    control = search_control(corner, alters, lines, read, step)
+
+    def deck(refine):
+        return trial_circuit(corner, f"offset search {name}", force, not reference, refine) + control
+
+    text = run_paced(deck, corner.folder, name, NOTES, minutes=30)
     if readback:
         draw.check_readback(text, readback[1], readback[2])
     return bisect(read_trials(tagged(text, "trial"), corner.vdd))
@@ -167,7 +191,8 @@ def late_decision(corner, cell_draw, divider_draw):
     sample = CLOCK_DELAY_NS + HALF_PERIOD_NS - 5
     trial = trial_lines(corner, "vm", sample, sample)
     control = "\n".join([".control", *alters, f"let vm = {LATE_STEP}", trial, ".endc", ".end", ""])
-    text = run_ngspice(trial_circuit(corner, "late-cell trial") + control, corner.folder, "late")
+    text = run_paced(lambda refine: trial_circuit(corner, "late-cell trial", refine=refine) + control,
+                     corner.folder, "late", NOTES)
     (vd, reads_one, decided), = read_trials(tagged(text, "trial"), corner.vdd)
     if not reads_one:
         raise BenchError("the late cell reads 0 at +3 mV")
@@ -204,6 +229,15 @@ def main():
 
     late, shift = late_decision(corner, cell_draw, divider_draw)
 
+    after_one = run_search(corner, "after_one", [], force=FORCE)
+    after_zero = run_search(corner, "after_zero", [], force=-FORCE)
+
+    step_errors = []
+    for name in REFERENCE_DRAWS:
+        alters = cell_draw.alters(name, 0, "xdut", corner.netlist)
+        reference = run_search(corner, f"{name}_reference", alters, reference=True)
+        step_errors.append(offsets[DRAWS.index(name)] - reference.offset)
+
     print(f"nominal_mv = {nominal.offset * 1e3:.3f}")
     print(f"known_error_mv = {known_error * 1e3:.3f}")
     print(f"sigma_mv = {statistics.stdev(offsets) * 1e3:.3f}")
@@ -211,6 +245,12 @@ def main():
     print(f"t_eval_ns = {max(decisions) * 1e9:.2f}")
     print(f"late_shift_mv = {shift * 1e3:.2f}")
     print(f"late_decision_ns = {late * 1e9:.2f}")
+    print(f"after_one_mv = {after_one.offset * 1e3:.3f}")
+    print(f"after_zero_mv = {after_zero.offset * 1e3:.3f}")
+    print(f"history_mv = {(after_one.offset - after_zero.offset) * 1e3:.3f}")
+    print(f"step_error_mv = {worst(step_errors) * 1e3:.3f}")
+    for note in NOTES:
+        print(f"note: {note}")
 
 
 if __name__ == "__main__":

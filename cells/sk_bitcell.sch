@@ -43,11 +43,11 @@ C {lab_pin.sym} 360 -500 0 0 {name=l17 lab=CLK}
 C {lab_pin.sym} 400 -530 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 400 -500 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 400 -470 0 1 {name=l20 lab=VSS}
-C {capa.sym} 180 -380 0 0 {name=C1 m=1 value=0.5f}
+C {capa.sym} 180 -380 0 0 {name=C1 m=1 value=0.5f lvs_ignore=open}
 T {estimated wire load} 200 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -410 0 0 {name=l21 lab=n1}
 C {lab_pin.sym} 180 -350 0 0 {name=l22 lab=VSS}
-C {capa.sym} 580 -380 0 0 {name=C2 m=1 value=0.5f}
+C {capa.sym} 580 -380 0 0 {name=C2 m=1 value=0.5f lvs_ignore=open}
 C {lab_pin.sym} 580 -410 0 0 {name=l23 lab=n2}
 C {lab_pin.sym} 580 -350 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -1000 0 0 {name=Ml l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 1260 -440 0 0 {name=l49 lab=n2}
 C {lab_pin.sym} 1300 -470 0 1 {name=l50 lab=n4}
 C {lab_pin.sym} 1300 -440 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1300 -410 0 1 {name=l52 lab=VSS}
-C {capa.sym} 980 -320 0 0 {name=C3 m=1 value=0.3f}
+C {capa.sym} 980 -320 0 0 {name=C3 m=1 value=0.3f lvs_ignore=open}
 C {lab_pin.sym} 980 -350 0 0 {name=l53 lab=n3}
 C {lab_pin.sym} 980 -290 0 0 {name=l54 lab=VSS}
-C {capa.sym} 1280 -320 0 0 {name=C4 m=1 value=0.3f}
+C {capa.sym} 1280 -320 0 0 {name=C4 m=1 value=0.3f lvs_ignore=open}
 C {lab_pin.sym} 1280 -350 0 0 {name=l55 lab=n4}
 C {lab_pin.sym} 1280 -290 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -200 0 0 {name=Mi1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -192,3 +192,35 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 780 -410 0 0 {name=l115 lab=n2}
 C {lab_pin.sym} 780 -350 0 0 {name=l116 lab=VSS}
+C {capa.sym} 100 160 0 0 {name=Cw1 m=1 value=0.3f lvs_ignore=open}
+C {lab_pin.sym} 100 130 0 0 {name=l200 lab=tail}
+C {lab_pin.sym} 100 190 0 0 {name=l201 lab=VSS}
+C {capa.sym} 260 160 0 0 {name=Cw2 m=1 value=0.2f lvs_ignore=open}
+C {lab_pin.sym} 260 130 0 0 {name=l202 lab=ts}
+C {lab_pin.sym} 260 190 0 0 {name=l203 lab=VSS}
+C {capa.sym} 420 160 0 0 {name=Cw3 m=1 value=0.2f lvs_ignore=open}
+C {lab_pin.sym} 420 130 0 0 {name=l204 lab=tp}
+C {lab_pin.sym} 420 190 0 0 {name=l205 lab=VSS}
+C {capa.sym} 580 160 0 0 {name=Cw4 m=1 value=0.4f lvs_ignore=open}
+C {lab_pin.sym} 580 130 0 0 {name=l206 lab=clkb}
+C {lab_pin.sym} 580 190 0 0 {name=l207 lab=VSS}
+C {capa.sym} 740 160 0 0 {name=Cw5 m=1 value=0.3f lvs_ignore=open}
+C {lab_pin.sym} 740 130 0 0 {name=l208 lab=sn}
+C {lab_pin.sym} 740 190 0 0 {name=l209 lab=VSS}
+C {capa.sym} 900 160 0 0 {name=Cw6 m=1 value=0.3f lvs_ignore=open}
+C {lab_pin.sym} 900 130 0 0 {name=l210 lab=rn}
+C {lab_pin.sym} 900 190 0 0 {name=l211 lab=VSS}
+C {capa.sym} 1060 160 0 0 {name=Cw7 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 1060 130 0 0 {name=l212 lab=xq}
+C {lab_pin.sym} 1060 190 0 0 {name=l213 lab=VSS}
+C {capa.sym} 1220 160 0 0 {name=Cw8 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 1220 130 0 0 {name=l214 lab=xqb}
+C {lab_pin.sym} 1220 190 0 0 {name=l215 lab=VSS}
+C {capa.sym} 1380 160 0 0 {name=Cw9 m=1 value=0.4f lvs_ignore=open}
+C {lab_pin.sym} 1380 130 0 0 {name=l216 lab=Q}
+C {lab_pin.sym} 1380 190 0 0 {name=l217 lab=VSS}
+C {capa.sym} 1540 160 0 0 {name=Cw10 m=1 value=0.4f lvs_ignore=open}
+C {lab_pin.sym} 1540 130 0 0 {name=l218 lab=QB}
+C {lab_pin.sym} 1540 190 0 0 {name=l219 lab=VSS}
+T {Estimated wire loads, lvs_ignore=open: tail, Q and QB about 3 um of Metal1 at 0.13 fF/um; ts, tp, sn, rn about 2 um} 100 260 0 0 0.2 0.2 {}
+T {between neighbouring devices; clkb crosses stage 2 to the tail switch; xq and xqb are the shared diffusion of each NAND stack} 100 280 0 0 0.2 0.2 {}

@@ -36,3 +36,7 @@ spiceprefix=X}
 T {bypass; holds a read's kickback under 1 mV} 640 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -430 0 0 {name=l7 lab=VCM}
 C {lab_pin.sym} 600 -370 0 0 {name=l8 lab=VSS}
+C {capa.sym} 800 -400 0 0 {name=Cw1 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 800 -430 0 0 {name=l200 lab=VCM}
+C {lab_pin.sym} 800 -370 0 0 {name=l201 lab=VSS}
+T {estimated wire load, lvs_ignore=open: replica to the bypass capacitor, about 8 um} 840 -300 0 0 0.2 0.2 {}

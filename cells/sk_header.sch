@@ -71,3 +71,13 @@ spiceprefix=X}
 T {30 x 30 um, about 1.4 pF: carries the clock-edge charge of a read (about 50 mV dip at typ)} 820 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -450 0 0 {name=l33 lab=VDDA_SW}
 C {lab_pin.sym} 780 -390 0 0 {name=l34 lab=VSS}
+C {capa.sym} 100 -150 0 0 {name=Cw1 m=1 value=0.3f lvs_ignore=open}
+C {lab_pin.sym} 100 -180 0 0 {name=l200 lab=pdb}
+C {lab_pin.sym} 100 -120 0 0 {name=l201 lab=VSS}
+C {capa.sym} 260 -150 0 0 {name=Cw2 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 260 -180 0 0 {name=l202 lab=gateb}
+C {lab_pin.sym} 260 -120 0 0 {name=l203 lab=VSS}
+C {capa.sym} 420 -150 0 0 {name=Cw3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 420 -180 0 0 {name=l204 lab=gate}
+C {lab_pin.sym} 420 -120 0 0 {name=l205 lab=VSS}
+T {Estimated wire loads, lvs_ignore=open: pdb and gateb about 3 um inside the shifter; gate runs along both fingers of M8, about 15 um.} 100 -50 0 0 0.2 0.2 {}

@@ -50,3 +50,14 @@ C {lab_pin.sym} 1200 -760 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1200 -730 0 1 {name=l24 lab=VSS}
 T {Y is the latch node itself, with no output inverter. When VDDIN collapses both inputs are off and one latch node} 600 -620 0 0 0.2 0.2 {}
 T {can sit mid-rail, so only a gate whose other stack is then off (the PD-gated NOR) may follow it.} 600 -600 0 0 0.2 0.2 {}
+C {capa.sym} 100 -400 0 0 {name=Cw1 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 100 -430 0 0 {name=l200 lab=ab}
+C {lab_pin.sym} 100 -370 0 0 {name=l201 lab=VSS}
+C {capa.sym} 260 -400 0 0 {name=Cw2 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 260 -430 0 0 {name=l202 lab=yb}
+C {lab_pin.sym} 260 -370 0 0 {name=l203 lab=VSS}
+C {capa.sym} 420 -400 0 0 {name=Cw3 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 420 -430 0 0 {name=l204 lab=Y}
+C {lab_pin.sym} 420 -370 0 0 {name=l205 lab=VSS}
+T {Estimated wire loads, lvs_ignore=open: each latch node and the inverter output cross the cell, about 4 um of Metal1.} 100 -300 0 0 0.2 0.2 {}
+T {Without them the cross-coupled pair regenerates faster than any time step and the macro transient stops.} 100 -280 0 0 0.2 0.2 {}

@@ -143,3 +143,67 @@ R2-1 to R2-4 come from the second review.
      - sk_column will get its own configuration of kind analog, with a row
        comparing an edge and a middle cell with the isolated cell.
      - not yet covered: no layout exists (signoff/pending)
+   * - DR-12
+     - ngspice names are case-blind, so the buffered nets addr0 to addr5
+       inside sk_gating were its ports ADDR0 to ADDR5, and each VDDA_SW
+       buffer drove the controller's input in a loop through its shifter.
+     - blocks macro_signs, stray_clocks, pd_logic
+     - The buffered nets are addr_sw0 to addr_sw5 and addr_swb0 to
+       addr_swb5.
+     - tests/test_netlists.py on every spice/ file and netlisted leaf,
+       with tests/cases/netlists/address_collision.spice, which must be
+       found
+   * - DR-13
+     - Most inner nets of the leaves carried no wire load, so the
+       cross-coupled shifters and latches regenerated faster than any
+       time step.
+     - blocks the macro transient, falsifies timing
+     - An estimated wire load on every inner net of sk_bitcell,
+       sk_levelshift, sk_header and sk_divider, with its route beside it,
+       marked lvs_ignore so that the LVS netlist drops it (DR-21), and
+       60 fF on VCM along the column.
+     - the netlists; the macro bench at every corner
+   * - DR-14
+     - The macro bench's breakpoints cost most of its time, and the
+       transient still stopped at clock edges and decisions.
+     - blocks the macro rows within CI's time
+     - The cause and fix are in doc/failures.md, entry 11: a step pacer
+       in place of the breakpoints, and segments restarted from .ic, a
+       stopped one run again with shorter steps. KLU for the transient,
+       no shunt element.
+     - offset bench row step_control (two draws against a fixed 0.1 ns
+       step, at most 0.1 mV, every corner); the macro bench at every
+       corner, which prints its Newton iterations, time points and
+       reruns; CPU time in doc/cpu_time.md
+   * - DR-15
+     - No cell bench simulated a reset or a second read, so an
+       incomplete reset or a latch that loads nodes 3 and 4 unequally in
+       its two states went unseen.
+     - risk for macro_signs and intra_hd
+     - The offset bench searches the second read of the undrawn cell
+       after a first read forced to 1 and after one forced to 0.
+     - offset bench, figure history_mv, row read_history (within 0.5 mV,
+       every corner)
+   * - DR-16
+     - The known-answer error sat at its 0.5 mV bound at fast, with the
+       step control checked at slow only.
+     - risk of a flaky known_offset
+     - The paced step is checked at every corner against a fixed 0.1 ns
+       step, and the known-answer row is tightened to 0.25 mV.
+     - offset bench, rows step_control and known_offset
+   * - DR-17
+     - A layout asymmetry shifts every draw alike, so no binding row
+       sees a layout fault.
+     - high
+     - The drawn cell's own configuration holds a binding project row on
+       the offset that the layout adds, and the layout fault aims there.
+     - not yet covered: the cell is not drawn (signoff/pending)
+   * - DR-21
+     - LVS refuses ideal capacitors, so drawing the cell would strip its
+       estimated wire loads from the schematic figures.
+     - medium
+     - Every wire load carries lvs_ignore=open. The leaf is netlisted
+       twice, with the loads for simulation and without them for LVS.
+     - a netlisting of sk_bitcell with lvs_ignore set kept the cap_cmim
+       devices and none of the wire loads; not yet in the build, because
+       no cell is drawn

@@ -16,6 +16,9 @@ ROUTE_UM = 200
 CAP_PER_UM_FF = 0.15
 WIRE_FF = ROUTE_UM * CAP_PER_UM_FF
 
+# VCM runs the length of the column, about 400 um
+VCM_WIRE_FF = 400 * CAP_PER_UM_FF
+
 RULE = "*" + "-" * 78
 
 
@@ -49,6 +52,7 @@ def column():
     for i in range(CELLS):
         out.append(f"cwire_clkc{i:<3} CLKC{i:<3} VSS {WIRE_FF:g}f")
         out.append(f"cwire_q{i:<6} Q{i:<6} VSS {WIRE_FF:g}f")
+    out.append(f"cwire_vcm     VCM     VSS {VCM_WIRE_FF:g}f")
     out += ["", ".ends sk_column"]
     return "\n".join(out) + "\n"
 

@@ -27,39 +27,39 @@ xshift_addr5   ADDR5     addr_sh5  VDD     VDDA_SW VSS sk_levelshift
 
 * Buffers keep the shifter latch nodes off the 16-way clock and select loads
 xbuf_clk       clk_sw    clk_sh    VDDA_SW VSS sg13g2_buf_1
-xbuf_addr0     addr0     addr_sh0  VDDA_SW VSS sg13g2_buf_1
-xbuf_addr1     addr1     addr_sh1  VDDA_SW VSS sg13g2_buf_1
-xbuf_addr2     addr2     addr_sh2  VDDA_SW VSS sg13g2_buf_1
-xbuf_addr3     addr3     addr_sh3  VDDA_SW VSS sg13g2_buf_1
-xbuf_addr4     addr4     addr_sh4  VDDA_SW VSS sg13g2_buf_1
-xbuf_addr5     addr5     addr_sh5  VDDA_SW VSS sg13g2_buf_1
-xinv_addr0     addrb0    addr0     VDDA_SW VSS sg13g2_inv_1
-xinv_addr1     addrb1    addr1     VDDA_SW VSS sg13g2_inv_1
-xinv_addr2     addrb2    addr2     VDDA_SW VSS sg13g2_inv_1
-xinv_addr3     addrb3    addr3     VDDA_SW VSS sg13g2_inv_1
-xinv_addr4     addrb4    addr4     VDDA_SW VSS sg13g2_inv_1
-xinv_addr5     addrb5    addr5     VDDA_SW VSS sg13g2_inv_1
+xbuf_addr0     addr_sw0    addr_sh0    VDDA_SW VSS sg13g2_buf_1
+xbuf_addr1     addr_sw1    addr_sh1    VDDA_SW VSS sg13g2_buf_1
+xbuf_addr2     addr_sw2    addr_sh2    VDDA_SW VSS sg13g2_buf_1
+xbuf_addr3     addr_sw3    addr_sh3    VDDA_SW VSS sg13g2_buf_1
+xbuf_addr4     addr_sw4    addr_sh4    VDDA_SW VSS sg13g2_buf_1
+xbuf_addr5     addr_sw5    addr_sh5    VDDA_SW VSS sg13g2_buf_1
+xinv_addr0     addr_swb0   addr_sw0    VDDA_SW VSS sg13g2_inv_1
+xinv_addr1     addr_swb1   addr_sw1    VDDA_SW VSS sg13g2_inv_1
+xinv_addr2     addr_swb2   addr_sw2    VDDA_SW VSS sg13g2_inv_1
+xinv_addr3     addr_swb3   addr_sw3    VDDA_SW VSS sg13g2_inv_1
+xinv_addr4     addr_swb4   addr_sw4    VDDA_SW VSS sg13g2_inv_1
+xinv_addr5     addr_swb5   addr_sw5    VDDA_SW VSS sg13g2_inv_1
 
 *------------------------------------------------------------------------------
 * Row and column decode
 *------------------------------------------------------------------------------
-xdec_row0      row_en0   addrb3  addrb4  addrb5  VDDA_SW VSS sg13g2_and3_1
-xdec_row1      row_en1   addr3   addrb4  addrb5  VDDA_SW VSS sg13g2_and3_1
-xdec_row2      row_en2   addrb3  addr4   addrb5  VDDA_SW VSS sg13g2_and3_1
-xdec_row3      row_en3   addr3   addr4   addrb5  VDDA_SW VSS sg13g2_and3_1
-xdec_row4      row_en4   addrb3  addrb4  addr5   VDDA_SW VSS sg13g2_and3_1
-xdec_row5      row_en5   addr3   addrb4  addr5   VDDA_SW VSS sg13g2_and3_1
-xdec_row6      row_en6   addrb3  addr4   addr5   VDDA_SW VSS sg13g2_and3_1
-xdec_row7      row_en7   addr3   addr4   addr5   VDDA_SW VSS sg13g2_and3_1
+xdec_row0      row_en0     addr_swb3   addr_swb4   addr_swb5   VDDA_SW VSS sg13g2_and3_1
+xdec_row1      row_en1     addr_sw3    addr_swb4   addr_swb5   VDDA_SW VSS sg13g2_and3_1
+xdec_row2      row_en2     addr_swb3   addr_sw4    addr_swb5   VDDA_SW VSS sg13g2_and3_1
+xdec_row3      row_en3     addr_sw3    addr_sw4    addr_swb5   VDDA_SW VSS sg13g2_and3_1
+xdec_row4      row_en4     addr_swb3   addr_swb4   addr_sw5    VDDA_SW VSS sg13g2_and3_1
+xdec_row5      row_en5     addr_sw3    addr_swb4   addr_sw5    VDDA_SW VSS sg13g2_and3_1
+xdec_row6      row_en6     addr_swb3   addr_sw4    addr_sw5    VDDA_SW VSS sg13g2_and3_1
+xdec_row7      row_en7     addr_sw3    addr_sw4    addr_sw5    VDDA_SW VSS sg13g2_and3_1
 
-xdec_col0      col_en0   addrb0  addrb1  addrb2  VDDA_SW VSS sg13g2_and3_1
-xdec_col1      col_en1   addr0   addrb1  addrb2  VDDA_SW VSS sg13g2_and3_1
-xdec_col2      col_en2   addrb0  addr1   addrb2  VDDA_SW VSS sg13g2_and3_1
-xdec_col3      col_en3   addr0   addr1   addrb2  VDDA_SW VSS sg13g2_and3_1
-xdec_col4      col_en4   addrb0  addrb1  addr2   VDDA_SW VSS sg13g2_and3_1
-xdec_col5      col_en5   addr0   addrb1  addr2   VDDA_SW VSS sg13g2_and3_1
-xdec_col6      col_en6   addrb0  addr1   addr2   VDDA_SW VSS sg13g2_and3_1
-xdec_col7      col_en7   addr0   addr1   addr2   VDDA_SW VSS sg13g2_and3_1
+xdec_col0      col_en0     addr_swb0   addr_swb1   addr_swb2   VDDA_SW VSS sg13g2_and3_1
+xdec_col1      col_en1     addr_sw0    addr_swb1   addr_swb2   VDDA_SW VSS sg13g2_and3_1
+xdec_col2      col_en2     addr_swb0   addr_sw1    addr_swb2   VDDA_SW VSS sg13g2_and3_1
+xdec_col3      col_en3     addr_sw0    addr_sw1    addr_swb2   VDDA_SW VSS sg13g2_and3_1
+xdec_col4      col_en4     addr_swb0   addr_swb1   addr_sw2    VDDA_SW VSS sg13g2_and3_1
+xdec_col5      col_en5     addr_sw0    addr_swb1   addr_sw2    VDDA_SW VSS sg13g2_and3_1
+xdec_col6      col_en6     addr_swb0   addr_sw1    addr_sw2    VDDA_SW VSS sg13g2_and3_1
+xdec_col7      col_en7     addr_sw0    addr_sw1    addr_sw2    VDDA_SW VSS sg13g2_and3_1
 
 *------------------------------------------------------------------------------
 * Row and column clock gates
@@ -155,29 +155,29 @@ xclkc63        CLKC63  row_clk7  col_clk7  VDDA_SW VSS sg13g2_and2_1
 *------------------------------------------------------------------------------
 * Bit select
 *------------------------------------------------------------------------------
-xmux_a0        sel_a0    Q0   Q1   Q2   Q3   addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a1        sel_a1    Q4   Q5   Q6   Q7   addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a2        sel_a2    Q8   Q9   Q10  Q11  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a3        sel_a3    Q12  Q13  Q14  Q15  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a4        sel_a4    Q16  Q17  Q18  Q19  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a5        sel_a5    Q20  Q21  Q22  Q23  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a6        sel_a6    Q24  Q25  Q26  Q27  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a7        sel_a7    Q28  Q29  Q30  Q31  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a8        sel_a8    Q32  Q33  Q34  Q35  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a9        sel_a9    Q36  Q37  Q38  Q39  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a10       sel_a10   Q40  Q41  Q42  Q43  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a11       sel_a11   Q44  Q45  Q46  Q47  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a12       sel_a12   Q48  Q49  Q50  Q51  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a13       sel_a13   Q52  Q53  Q54  Q55  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a14       sel_a14   Q56  Q57  Q58  Q59  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
-xmux_a15       sel_a15   Q60  Q61  Q62  Q63  addr0 addr1 VDDA_SW VSS sg13g2_mux4_1
+xmux_a0        sel_a0    Q0        Q1        Q2        Q3        addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a1        sel_a1    Q4        Q5        Q6        Q7        addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a2        sel_a2    Q8        Q9        Q10       Q11       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a3        sel_a3    Q12       Q13       Q14       Q15       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a4        sel_a4    Q16       Q17       Q18       Q19       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a5        sel_a5    Q20       Q21       Q22       Q23       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a6        sel_a6    Q24       Q25       Q26       Q27       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a7        sel_a7    Q28       Q29       Q30       Q31       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a8        sel_a8    Q32       Q33       Q34       Q35       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a9        sel_a9    Q36       Q37       Q38       Q39       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a10       sel_a10   Q40       Q41       Q42       Q43       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a11       sel_a11   Q44       Q45       Q46       Q47       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a12       sel_a12   Q48       Q49       Q50       Q51       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a13       sel_a13   Q52       Q53       Q54       Q55       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a14       sel_a14   Q56       Q57       Q58       Q59       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
+xmux_a15       sel_a15   Q60       Q61       Q62       Q63       addr_sw0  addr_sw1  VDDA_SW VSS sg13g2_mux4_1
 
-xmux_b0        sel_b0    sel_a0   sel_a1   sel_a2   sel_a3   addr2 addr3 VDDA_SW VSS sg13g2_mux4_1
-xmux_b1        sel_b1    sel_a4   sel_a5   sel_a6   sel_a7   addr2 addr3 VDDA_SW VSS sg13g2_mux4_1
-xmux_b2        sel_b2    sel_a8   sel_a9   sel_a10  sel_a11  addr2 addr3 VDDA_SW VSS sg13g2_mux4_1
-xmux_b3        sel_b3    sel_a12  sel_a13  sel_a14  sel_a15  addr2 addr3 VDDA_SW VSS sg13g2_mux4_1
+xmux_b0        sel_b0    sel_a0    sel_a1    sel_a2    sel_a3    addr_sw2  addr_sw3  VDDA_SW VSS sg13g2_mux4_1
+xmux_b1        sel_b1    sel_a4    sel_a5    sel_a6    sel_a7    addr_sw2  addr_sw3  VDDA_SW VSS sg13g2_mux4_1
+xmux_b2        sel_b2    sel_a8    sel_a9    sel_a10   sel_a11   addr_sw2  addr_sw3  VDDA_SW VSS sg13g2_mux4_1
+xmux_b3        sel_b3    sel_a12   sel_a13   sel_a14   sel_a15   addr_sw2  addr_sw3  VDDA_SW VSS sg13g2_mux4_1
 
-xmux_c         bit_sw    sel_b0   sel_b1   sel_b2   sel_b3   addr4 addr5 VDDA_SW VSS sg13g2_mux4_1
+xmux_c         bit_sw    sel_b0    sel_b1    sel_b2    sel_b3    addr_sw4  addr_sw5  VDDA_SW VSS sg13g2_mux4_1
 
 *------------------------------------------------------------------------------
 * Output onto VDD
@@ -194,25 +194,25 @@ xgate_bit      BIT       PD      bitb    VDD     VSS sg13g2_nor2_1
 *------------------------------------------------------------------------------
 * Estimated from fanout and a short route inside the gating block
 cwire_clk_sw     clk_sw    VSS 20f
-cwire_addr0      addr0     VSS 15f
-cwire_addr1      addr1     VSS 15f
-cwire_addr2      addr2     VSS 15f
-cwire_addr3      addr3     VSS 15f
-cwire_addr4      addr4     VSS 15f
-cwire_addr5      addr5     VSS 15f
-cwire_addrb0     addrb0    VSS 5f
-cwire_addrb1     addrb1    VSS 5f
-cwire_addrb2     addrb2    VSS 5f
-cwire_addrb3     addrb3    VSS 5f
-cwire_addrb4     addrb4    VSS 5f
-cwire_addrb5     addrb5    VSS 5f
+cwire_addr0      addr_sw0   VSS 15f
+cwire_addr1      addr_sw1   VSS 15f
+cwire_addr2      addr_sw2   VSS 15f
+cwire_addr3      addr_sw3   VSS 15f
+cwire_addr4      addr_sw4   VSS 15f
+cwire_addr5      addr_sw5   VSS 15f
+cwire_addrb0     addr_swb0  VSS 5f
+cwire_addrb1     addr_swb1  VSS 5f
+cwire_addrb2     addr_swb2  VSS 5f
+cwire_addrb3     addr_swb3  VSS 5f
+cwire_addrb4     addr_swb4  VSS 5f
+cwire_addrb5     addr_swb5  VSS 5f
 cwire_clk_sh     clk_sh    VSS 2f
-cwire_addr_sh0   addr_sh0  VSS 2f
-cwire_addr_sh1   addr_sh1  VSS 2f
-cwire_addr_sh2   addr_sh2  VSS 2f
-cwire_addr_sh3   addr_sh3  VSS 2f
-cwire_addr_sh4   addr_sh4  VSS 2f
-cwire_addr_sh5   addr_sh5  VSS 2f
+cwire_addr_sh0   addr_sh0   VSS 2f
+cwire_addr_sh1   addr_sh1   VSS 2f
+cwire_addr_sh2   addr_sh2   VSS 2f
+cwire_addr_sh3   addr_sh3   VSS 2f
+cwire_addr_sh4   addr_sh4   VSS 2f
+cwire_addr_sh5   addr_sh5   VSS 2f
 cwire_row_en0    row_en0   VSS 3f
 cwire_row_en1    row_en1   VSS 3f
 cwire_row_en2    row_en2   VSS 3f

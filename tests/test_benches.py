@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,6 +75,33 @@ def test_search_fails_on_missing_or_moved_trials():
     rows[5][0] += 1e-4
     with pytest.raises(BenchError, match="off the bisection"):
         offset.bisect(offset.read_trials(rows, VDD))
+
+
+def envelope_points(lines):
+    words = " ".join(lines).replace("+", " ").split("pwl(")[1].rstrip(")").split()
+    return [(float(words[k].rstrip("n")), float(words[k + 1])) for k in range(0, len(words), 2)]
+
+
+def test_envelope_opens_each_window_once():
+    points = envelope_points(cellbench.pwl_envelope("env", [(100, 110), (105, 120), (200, 210)]))
+    times = [time for time, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert [value for time, value in points if 100 <= time <= 120] == [1, 1]
+    assert [value for time, value in points if 200 <= time <= 210] == [1, 1]
+
+
+def test_envelope_is_shifted_to_the_segment_start():
+    points = envelope_points(cellbench.pwl_envelope("env", [(100, 110), (200, 210)], start_ns=105))
+    assert points[0] == (0.0, 1) and (5.0, 1) in points and (95.0, 1) in points
+    assert envelope_points(cellbench.pwl_envelope("env", [(100, 110)], start_ns=300)) == [(0.0, 0)]
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert offset.worst([0.05e-3, -0.08e-3]) == -0.08e-3
+    assert offset.worst([-0.08e-3, 0.05e-3]) == -0.08e-3
+    assert offset.worst([0.09e-3, -0.08e-3]) == 0.09e-3
+    with pytest.raises(BenchError):
+        offset.worst([])
 
 
 def test_unresolved_trial_fails():
@@ -194,14 +222,19 @@ def test_schedule_starts_at_a_judged_cell():
 
 
 def test_address_sources_follow_the_order():
-    signs = [1] * 64
+    signs = [0, 0, 0, 1] + [1] * 60
     schedule = macro.make_schedule(signs)
     sources = macro.address_sources(schedule, 1.2)
-    assert len(sources) == 6 and all(line.startswith(f"vaddr{bit} ") for bit, line in enumerate(sources))
+    assert [source.name for source in sources] == [f"vaddr{bit}" for bit in range(6)]
+    for number, cell in enumerate(schedule.order):
+        rise = schedule.rises[schedule.read_edge(number)] * 1e-6
+        for bit, source in enumerate(sources):
+            times, values = zip(*source.points)
+            assert np.interp(rise, times, values) == pytest.approx(1.2 * ((cell >> bit) & 1))
 
 
 def run_log(schedule, signs, wrong_cell=None, stray_cell=None, glitch_edge=None, settle_edge=3):
-    """A macro log as ngspice prints measures, for a run with a known answer."""
+    """The measures of a macro run with a known answer."""
     lines = []
     vdd = VDD
     for number, cell in enumerate(schedule.order):
@@ -219,7 +252,7 @@ def run_log(schedule, signs, wrong_cell=None, stray_cell=None, glitch_edge=None,
             lines += [f"wake{edge} = {(schedule.rises[edge] + 0.05) * 1e-6}",
                       f"wakeq{edge} = {vdd if signs[schedule.order[0]] > 0 else 0.0}"]
     lines += ["ivdda = -2.0e-06", "ivdd = -3.0e-07", f"pdrelease = {macro.PD_RELEASE * 1e-6 + 1e-9}"]
-    return "\n".join(lines)
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
 SIGNS = [1, -1, 0, 1] * 16
@@ -246,22 +279,25 @@ def test_judge_counts_stray_pulses():
 
 def test_wake_waits_for_the_last_unsettled_edge():
     schedule = macro.make_schedule(SIGNS)
-    early = macro.judge(run_log(schedule, SIGNS, settle_edge=2), schedule, SIGNS, VDD, VDD).wake
-    late = macro.judge(run_log(schedule, SIGNS, settle_edge=2, glitch_edge=4), schedule, SIGNS, VDD, VDD).wake
-    assert late - early == pytest.approx(3e-6)
+    early = macro.judge(run_log(schedule, SIGNS, settle_edge=1), schedule, SIGNS, VDD, VDD).wake
+    late = macro.judge(run_log(schedule, SIGNS, settle_edge=1, glitch_edge=2), schedule, SIGNS, VDD, VDD).wake
+    assert late - early == pytest.approx(2e-6)
+    with pytest.raises(BenchError, match="not settled"):
+        macro.judge(run_log(schedule, SIGNS, settle_edge=1, glitch_edge=schedule.first_read), schedule, SIGNS,
+                    VDD, VDD)
 
 
 def test_judge_fails_on_missing_measure():
     schedule = macro.make_schedule(SIGNS)
-    text = run_log(schedule, SIGNS).replace("bit10 =", "bitten =")
+    at = run_log(schedule, SIGNS)
+    del at["bit10"]
     with pytest.raises(BenchError, match="bit10"):
-        macro.judge(text, schedule, SIGNS, VDD, VDD)
+        macro.judge(at, schedule, SIGNS, VDD, VDD)
 
 
 def test_judge_fails_on_unresolved_read():
     schedule = macro.make_schedule(SIGNS)
-    text = run_log(schedule, SIGNS)
-    text = "\n".join(line if not line.startswith("up5") else "up5 = 0.6" for line in text.splitlines())
-    text = "\n".join(line if not line.startswith("down5") else "down5 = 0.5" for line in text.splitlines())
+    at = run_log(schedule, SIGNS)
+    at["up5"], at["down5"] = 0.6, 0.5
     with pytest.raises(BenchError, match="not resolved"):
-        macro.judge(text, schedule, SIGNS, VDD, VDD)
+        macro.judge(at, schedule, SIGNS, VDD, VDD)

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_segments.py -- raw files, restart sources and waveform measures
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import segments  # noqa: E402
+from cellbench import BenchError  # noqa: E402
+
+
+def write_raw(path, names, rows, points=None, cut=0):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+              "Variables:"]
+    header += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def test_raw_file_reads_back(tmp_path):
+    rows = [[0.0, 1.0, -2.0], [1e-9, 1.5, -2.5]]
+    names, values = segments.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(a)", "v(B)"], rows))
+    assert names == ["time", "v(a)", "v(b)"]
+    assert values.tolist() == rows
+
+
+def test_raw_file_cut_short_fails(tmp_path):
+    path = write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0]], cut=8)
+    with pytest.raises(BenchError, match="cut short"):
+        segments.read_raw(path)
+
+
+def test_raw_file_with_wrong_counts_fails(tmp_path):
+    path = write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 1.0]], points=None)
+    path.write_bytes(path.read_bytes().replace(b"No. Variables: 2", b"No. Variables: 3"))
+    with pytest.raises(BenchError, match="incomplete header"):
+        segments.read_raw(path)
+
+
+def test_text_and_missing_files_fail(tmp_path):
+    (tmp_path / "a.raw").write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(BenchError, match="not a binary raw"):
+        segments.read_raw(tmp_path / "a.raw")
+    with pytest.raises(BenchError, match="cannot read"):
+        segments.read_raw(tmp_path / "missing.raw")
+
+
+# ----------------------------------------------------------------------------
+# Restart
+# ----------------------------------------------------------------------------
+
+def test_source_is_shifted_to_the_segment_start():
+    source = segments.Source("vclk", "clkin", [(0.0, 0.0), (1e-6, 0.0), (1.002e-6, 1.2), (2e-6, 1.2)])
+    words = source.line(1.001e-6).replace("\n+", "").split()
+    assert words[:3] == ["vclk", "clkin", "0"]
+    assert " ".join(words[3:]) == "pwl(0.0000000u 0.6 0.0010000u 1.2 0.9990000u 1.2)"
+
+
+def test_only_cells_inside_a_segment_are_paced():
+    cells = [("x.a", "ca", 0.0, 2e-6), ("x.b", "cb", 2e-6, 3e-6), ("x.a", "ca", 4e-6, 5e-6),
+             ("x.c", "cc", 5e-6, 6e-6)]
+    assert segments.active_cells(cells, 1e-6, 4.5e-6) == [("x.a", "ca"), ("x.b", "cb")]
+    assert segments.active_cells(cells, 3e-6, 4e-6) == []
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+TIME = np.array([0.0, 1.0, 1.5, 4.0, 5.0])
+
+
+def test_crossing_of_a_ramp():
+    wave = np.array([0.0, 1.0, 1.5, 4.0, 5.0])
+    assert segments.crossing(TIME, wave, 2.0, 0.0) == pytest.approx(2.0)
+    assert segments.crossing(TIME, wave, 2.0, 2.5) is None
+    assert segments.crossing(TIME, wave, 2.0, 0.0, rising=False) is None
+    assert segments.crossing(TIME, 5.0 - wave, 2.0, 0.0, rising=False) == pytest.approx(3.0)
+
+
+def test_average_on_uneven_points():
+    assert segments.average(TIME, TIME.copy(), 0.0, 5.0) == pytest.approx(2.5)
+    assert segments.average(TIME, 2 * TIME, 1.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(BenchError, match="outside"):
+        segments.average(TIME, TIME, 1.0, 6.0)
+
+
+def test_maximum_picks_the_larger_in_either_order():
+    assert segments.maximum(TIME, np.array([0, 3, 1, 2, 9.0]), 0.5, 4.5) == 3
+    assert segments.maximum(TIME, np.array([0, 1, 3, 2, 9.0]), 0.5, 4.5) == 3
+    with pytest.raises(BenchError, match="no point"):
+        segments.maximum(TIME, TIME, 2.0, 3.0)
+
+
+def test_value_outside_the_run_fails():
+    assert segments.value_at(TIME, TIME, 2.0) == pytest.approx(2.0)
+    with pytest.raises(BenchError, match="outside"):
+        segments.value_at(TIME, TIME, 5.5)

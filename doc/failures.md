@@ -65,9 +65,9 @@ Cause: tp has almost no capacitance of its own, and the clock edge moved the lar
 
 Fix: the limiter (Ml, 0.15/4 um) now sits at the rail with its gate on VSS, always on, and a short switch (Mt, 0.3/0.13 um) on clkb connects it to tp. The lowest tp in a typical trial is now +0.17 V, and the decision time is unchanged (73 ns at +5 mV).
 
-## 10 Macro transient still stops at a clock edge (open)
+## 10 Macro transient stops at a clock edge (fixed, entry 11)
 
-The wake-up and 64 reads of the whole macro do not yet run to the end, so the rows macro_signs_typ, macro_signs, wake and active_current are not measured and stand in signoff/pending. The 64 classifications run at every corner. The attempts are recorded below.
+The first five attempts at the wake-up and 64 reads of the whole macro are recorded below. None reached the end; entry 11 gives the cause and the fix.
 
 | Attempt | Setting | Result |
 |---|---|---|
@@ -78,3 +78,17 @@ The wake-up and 64 reads of the whole macro do not yet run to the end, so the ro
 | 5 | attempt 3 with 0.25 ns breakpoints for the first 4.5 ns of each fall, in a scratch copy of the bench (not on main) | ran to 21.26 us at typ and stopped 9 ns after a rising edge, after 14.4 minutes of CPU (about 35 s for each us of transient) |
 
 Attempt 5 shows that short steps right after each clock fall move the stop much later, at a cost the budget does not allow. Each stop is a Newton failure that no smaller step recovers, reported at a node of the bench's clock buffer. A run of the periphery without the column, and a run of the column without the gating, pass the same events. The cost is also over budget, about 17 ms for each Newton iteration of the 3,145 transistors, so a whole run at typ would take well over its 15 minutes (about 40 minutes at the rate of attempt 5).
+
+## 11 Why the macro transient stopped, and the fix
+
+The stop was reproduced in a cut-down deck of a few seconds: the clock path of the macro (bench buffer, level shifter, buffer, two sg13g2_lgcp_1 and an sg13g2_and2_1), one bit cell with its macro draw, the divider, and VDDA_SW fed through 100 ohm and 1 pF. Over six draws and 20 us each, all six runs stopped, at clock edges (0.6 ns into a ramp) and at decisions (30 to 65 ns after a rising edge). Without the cell all passed, and with a 1 ns or 2 ns maximum step two of six still stopped. Ideal capacitors in place of the cap_cmim integration capacitors, Gear integration, reltol 1e-4, trtol 1 and cshunt each changed only which runs stopped.
+
+Cause: ngspice keeps the last Newton iterate of a failed time step and starts the retry with the shorter step from it. The built-in device models predict their terminal voltages from the accepted points at that retry, but the kit's PSP devices (OSDI) read them from that iterate, so after one diverging Newton solve every shorter step starts from the same wrong point and fails too (ngspice's dctran.c restores nothing on a failed step, and the OSDI load reads CKTrhsOld). The first divergence came where the step had grown to 13 to 20 ns while nodes 1 and 2 discharged almost linearly, so the regeneration of stage 2, with a time constant near 30 ps, fell inside one step. The missing wire loads of DR-13 made the level shifters and latches regenerate faster still.
+
+Fix, in three parts:
+
+- Estimated wire loads on every net of every leaf (DR-13).
+- A step pacer in every cell trial and in the macro (benches/cellbench.py). It drives bench-only capacitors with windowed sine currents, so that the truncation test itself holds the step near 0.1 ns around each clock, address and power edge, and near 3, 1 and 0.35 ns while the lower of nodes 1 and 2 of an evaluating cell falls below VDD - 80 mV, 0.85 V and 0.7 V. It connects to nothing of the macro. Unlike breakpoints, it costs one time point per step.
+- The macro transient runs in segments of eight clock cycles (benches/segments.py), each started from the node voltages at the end of the one before through .ic. A segment that stops is run again from its own start with every paced step halved, then quartered. A restart at 2.2 us of the cut-down deck reproduced the unbroken run's decision times within 1e-15 s.
+
+The pacer's effect on the offset is checked by the offset bench at every corner, which searches two draws again with a fixed 0.1 ns step (row step_control, at most 0.1 mV).
