@@ -74,7 +74,7 @@ EDGE_NS = 2
 # cell integrates, and while it decides. It is connected to nothing of the
 # macro and changes no current of it.
 MAX_STEP_NS = 20
-EDGE_STEP_NS = 0.1
+EDGE_STEP_NS = 0.15
 EDGE_LEAD_NS = 0.2
 EDGE_TAIL_NS = 1.5
 RAMP_NS = 0.2
@@ -174,6 +174,8 @@ def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
     lines.append(sine_pacer("bpace_edge", "pace_edge", EDGE_STEP_NS, "v(pace_env)", refine))
     lines += pacer_node("pace_edge", EDGE_STEP_NS, refine)
     for window, signal, bottom, top, step in CELL_WINDOWS:
+        if signal != "clock":
+            bottom, top = (vdd + level if level < 0 else level for level in (bottom, top))
         node = f"pace_{window}"
         for number, (cell, clock) in enumerate(cells):
             low = f"min(v({cell}.n1),v({cell}.n2))"
@@ -187,7 +189,7 @@ def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
             else:
                 high = f"max(v({cell}.n3),v({cell}.n4))"
                 inside = "*".join([logistic(high, bottom, WINDOW_WIDTH),
-                                   logistic(high, vdd + top, WINDOW_WIDTH, rising=False)])
+                                   logistic(high, top, WINDOW_WIDTH, rising=False)])
             lines.append(sine_pacer(f"b{node}{number}", node, step, inside, refine))
         lines += pacer_node(node, step, refine)
     return "\n".join(lines)

@@ -24,6 +24,7 @@ from cellbench import BenchError, MAX_STEP_NS, REFINEMENTS, SOLVER_OPTIONS, STOP
 # run again finer; a normal segment takes 200 to 400.
 POINT_LIMIT_PER_US = 2500
 BACK_OFF = 5e-9
+REFINED_SPAN = 2e-7
 END_TOLERANCE = 1e-14
 
 
@@ -228,32 +229,33 @@ def run_piece(run, label, start, stop, initial, refine, statistics):
 
 def run_segment(run, number, start, stop, initial, statistics):
     """Pieces that cover one segment. After a stop the segment goes on from
-    the last point BACK_OFF before it, with shorter steps, until it ends."""
+    the last point BACK_OFF before it, with shorter steps for REFINED_SPAN,
+    and then with the normal steps again."""
     pieces, attempt = [], 0
     while True:
         refine = REFINEMENTS[attempt]
-        label = f"{run.name}_{number:02d}" + (f"_{len(pieces)}_refine{refine:g}" if pieces else "")
-        piece = run_piece(run, label, start, stop, initial, refine, statistics)
+        end = stop if not attempt else min(stop, start + BACK_OFF + REFINED_SPAN)
+        label = f"{run.name}_{number:02d}" + (f"_{len(pieces)}_refine{refine:g}" if pieces or attempt else "")
+        piece = run_piece(run, label, start, end, initial, refine, statistics)
         if piece.finished:
-            statistics.segments += 1
-            return pieces + [piece]
-        reached = piece.values[-1, 0]
-        keep = np.nonzero(piece.values[:, 0] <= reached - BACK_OFF)[0]
-        if attempt == len(REFINEMENTS) - 1 or len(keep) < 2:
-            if attempt == len(REFINEMENTS) - 1:
-                raise BenchError(f"segment {number} stopped at {(start + reached) * 1e6:.4f} us "
-                                 f"with every step refinement: {piece.reason}")
-            attempt += 1
-            statistics.reruns += 1
-            statistics.notes.append(f"segment {number} stopped at {(start + reached) * 1e6:.4f} us; "
-                                    f"run again from {start * 1e6:.4f} us with steps times {REFINEMENTS[attempt]:g}")
+            pieces.append(piece)
+            if end >= stop:
+                statistics.segments += 1
+                return pieces
+            initial, start, attempt = final_voltages(piece.names, piece.values), end, 0
             continue
-        last = keep[-1]
-        piece.values, piece.stop, piece.finished = piece.values[:last + 1], start + piece.values[last, 0], True
-        pieces.append(piece)
-        initial = final_voltages(piece.names, piece.values)
-        start, attempt = piece.stop, attempt + 1
+        reached = piece.values[-1, 0]
+        if attempt == len(REFINEMENTS) - 1:
+            raise BenchError(f"segment {number} stopped at {(start + reached) * 1e6:.4f} us "
+                             f"with every step refinement: {piece.reason}")
+        keep = np.nonzero(piece.values[:, 0] <= reached - BACK_OFF)[0]
+        attempt += 1
         statistics.reruns += 1
+        if len(keep) >= 2:
+            last = keep[-1]
+            piece.values, piece.stop, piece.finished = piece.values[:last + 1], start + piece.values[last, 0], True
+            pieces.append(piece)
+            initial, start = final_voltages(piece.names, piece.values), piece.stop
         statistics.notes.append(f"segment {number} stopped at {(piece.start + reached) * 1e6:.4f} us; "
                                 f"run on from {start * 1e6:.4f} us with steps times {REFINEMENTS[attempt]:g}")
 

@@ -108,3 +108,47 @@ def test_value_outside_the_run_fails():
     assert segments.value_at(TIME, TIME, 2.0) == pytest.approx(2.0)
     with pytest.raises(BenchError, match="outside"):
         segments.value_at(TIME, TIME, 5.5)
+
+
+# ----------------------------------------------------------------------------
+# Restart after a stop
+# ----------------------------------------------------------------------------
+
+RUN = segments.Transient(Path("."), "test", "", [], [], [], 1.2, [])
+
+
+def fake_pieces(stops):
+    """A run_piece stand-in that stops once at each time in stops (absolute s)."""
+    calls = []
+
+    def run_piece(run, label, start, stop, initial, refine, statistics):
+        calls.append((start, stop, refine))
+        stopped = [time for time in stops if start < time < stop]
+        reached = min(stopped) if stopped else stop
+        if stopped:
+            stops.remove(reached)
+        times = np.linspace(0.0, reached - start, 50)
+        values = np.column_stack([times, np.full(50, 0.5)])
+        return segments.Piece(start, stop, "", ["time", "v(a)"], values, not stopped, "stopped" if stopped else "")
+
+    return run_piece, calls
+
+
+def test_a_stop_is_run_on_finer_for_a_short_span(monkeypatch):
+    run_piece, calls = fake_pieces([3e-6])
+    monkeypatch.setattr(segments, "run_piece", run_piece)
+    statistics = segments.Statistics()
+    pieces = segments.run_segment(RUN, 0, 0.0, 8e-6, {}, statistics)
+    assert [refine for _, _, refine in calls] == [1.0, 0.5, 1.0]
+    assert calls[1][0] < 3e-6 - segments.BACK_OFF + 1e-12
+    assert calls[1][1] == pytest.approx(calls[1][0] + segments.BACK_OFF + segments.REFINED_SPAN)
+    assert calls[2] == (calls[1][1], 8e-6, 1.0)
+    assert pieces[0].stop == calls[1][0] and pieces[-1].stop == 8e-6
+    assert statistics.reruns == 1 and statistics.segments == 1
+
+
+def test_a_stop_at_every_refinement_fails(monkeypatch):
+    run_piece, _ = fake_pieces([3e-6, 3e-6 - 1e-9, 3e-6 - 2e-9])
+    monkeypatch.setattr(segments, "run_piece", run_piece)
+    with pytest.raises(BenchError, match="every step refinement"):
+        segments.run_segment(RUN, 0, 0.0, 8e-6, {}, segments.Statistics())
