@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists unit test signoff macro clean
+.PHONY: all netlists unit test signoff macro crossings clean
 
 all: netlists
 
@@ -44,6 +44,10 @@ test: unit signoff
 macro: netlists
 	signoff sim signoff/sanctum_key.toml macro --corner typ
 	cat build/signoff/sanctum_key.sim.macro/spec/macro/typ/reads.txt
+
+# Crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

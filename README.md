@@ -30,25 +30,22 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-The figures below are schematic figures (no block is drawn yet), from the `.ci/run` of commit be3dfe0 on a clean clone (its `signoff run` ended SIGNOFF OPEN). The whole-macro transient does not yet run to its end (doc/failures.md, entry 10), so its rows are not measured. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+The figures below are schematic figures (no block is drawn yet). The offset and noise figures come from `signoff sim` and standalone runs of the benches during this work, and the macro figures from standalone runs of benches/macro.py with a sign-off-style environment at each corner; doc/cpu_time.md names the runs. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Offset sigma, 40 draws (mV) | at least 10 | 14.71 | 14.77 | 14.76 |
-| Offset without mismatch (mV) | within 1.5 (stretch) | -0.10 | 0.00 | -0.60 |
-| Known-answer error, 10 mV shift (mV) | within 0.5 (project) | 0.10 | 0.00 | 0.50 |
-| Input-referred noise, estimate from .noise (mV rms) | at most 0.8 | 0.388 | 0.375 | 0.449 |
-| Integration window (ns) | none | 62.2 | 86.0 | 40.2 |
-| Input pair gm/Id (1/V) | none | 29.0 | 33.3 | 23.1 |
-| Latest decision near balance (ns) | none | 83 | 119 | 50 |
-| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | 148 | 231 | 80 |
-| Power-down current of VDDA (nA) | at most 50, fast | | | 4.97 |
-| Power-down leakage of VDD (nA) | reported | | | 12.1 |
-| Macro reads unequal to their cell's sign (bits) | 0 | not measured | not measured | not measured |
-| Wake-up to the first valid bit (us) | at most 20, slow | | not measured | |
-| Active current, both pins (uA) | at most 4, typ | not measured | | |
+| Offset sigma, 40 draws (mV) | at least 10 | 14.71 | 14.76 | |
+| Offset without mismatch (mV) | within 1.5 (stretch) | 0.00 | 0.00 | |
+| Known-answer error, 10 mV shift (mV) | within 0.25 (project) | 0.00 | 0.00 | |
+| Paced step against a fixed 0.1 ns step, two draws (mV) | within 0.1 (project) | 0.00 | 0.00 | |
+| Offset after a stored 1 minus after a stored 0 (mV) | within 0.5 (project) | 0.00 | 0.00 | |
+| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | 141 | 225 | |
+| Macro reads unequal to their cell's sign (bits) | 0 | 0 of 56 | 0 of 56 | 0 of 55 |
+| Wake-up to the first valid bit (us) | at most 20, slow | 1.31 | 1.33 | 0.29 |
+| Active current, both pins (uA) | at most 4, typ | 2.46 | 1.69 | 5.63 |
+| CLKC pulses on cells not addressed | 0 (project) | 0 | 0 | 0 |
 
-The macro bench does classify all 64 cells of the macro draw at every corner, by four single-cell trials each (-100, -3, +3 and +100 mV). The known-answer error at fast sits at its 0.5 mV bound: the 4 ns breakpoints were checked against 0.5 ns steps at slow only, where the integration window is twice as long.
+The offset figures resolve 0.05 mV, the search's own step. doc/crossings.md holds the crossing runs, and the CI run's own figures replace this table once it has run.
 
 ## 3 Use
 
@@ -56,7 +53,11 @@ The main job, a wake-up of the whole macro on transistors and 64 reads at the ty
 
     make macro
 
-It does not yet reach its end: the transient stops at a clock edge after the wake-up (doc/failures.md, entry 10).
+The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It takes about 30 minutes of CPU at one corner.
+
+The crossing runs, each block's shortest bench at the corners that pull process, supplies and temperature apart, outside CI:
+
+    make crossings
 
 The tests, as CI runs them (unit tests of the measurement code, then `signoff run` on every configuration in signoff/):
 
@@ -70,7 +71,7 @@ The project needs these tools on the PATH: ngspice, xschem, python3 with pytest,
 |---|---|
 | cells/ | xschem leaf cells |
 | spice/ | SPICE levels above the leaves |
-| benches/ | command benches (offset, noise, macro) and the power-down deck |
+| benches/ | command benches (offset, noise, macro, crossings), the step pacer and segmented transient, and the power-down deck |
 | mismatch/ | draw.py, the seeded threshold shifts |
 | signoff/ | configuration, locked limits, pending rows |
 | tests/ | unit tests, test cases and planted faults |
