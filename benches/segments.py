@@ -6,9 +6,9 @@
 Each segment starts from the node voltages at the end of the one before, held
 by .ic through its operating point, so the latches keep their states and every
 device charge is rebuilt from the same voltages. A segment whose transient
-stops keeps its points up to a few ns before the stop, and the rest of it is
-run again from there with every paced step halved, then quartered. Waveforms
-come back on absolute time.
+stops keeps its points up to a few ns before the stop and goes on from there,
+with every paced step halved (quartered after a second stop) for 200 ns and
+with the normal steps after that. Waveforms come back on absolute time.
 """
 
 import resource
