@@ -96,9 +96,11 @@ PACER_GAIN = 0.8
 # times each as the lower of nodes 1 and 2 falls, and these close once stage 2
 # has swung to 90 % of the supply. The last follows the higher of nodes 3 and
 # 4, so the SR latch and the bit path regenerate within short steps. The
-# logistic edges are 5 mV wide (20 mV on the clock).
+# logistic edges are 5 mV wide (20 mV on the clock). A 3 ns integration step
+# moved the offset at fast by 0.15 mV against a fixed 0.1 ns step, because
+# nodes 1 and 2 discharge there within a few such steps.
 CELL_WINDOWS = (
-    ("integrate", "clock", None, None, 3.0),
+    ("integrate", "clock", None, None, 1.5),
     ("approach", "low", 0.1, 0.85, 1.2),
     ("decide", "low", 0.1, 0.7, 0.45),
     ("latch", "high", 0.3, -0.04, 0.2),

@@ -139,6 +139,11 @@ class Transistor:
         return Key(self.model, self.gate, tuple(sorted((self.drain, self.source))))
 
 
+def shorted(device):
+    """A drawn dummy: drain, gate and source on one net, as LVS drops it."""
+    return device.drain == device.gate == device.source
+
+
 def net_name(name):
     return re.sub(r"__\d+$", "", name.lower())
 
@@ -370,6 +375,8 @@ class CellDraw:
         netlist = self.schematic if netlist is None else Path(netlist)
         pieces = {key: [] for key in self.devices}
         for device in read_cell(netlist, self.cell):
+            if device.key not in pieces and shorted(device):
+                continue
             if device.key not in pieces:
                 raise DrawError(f"{netlist}: {device.name} ({device.key}) matches no key")
             pieces[device.key].append(device)

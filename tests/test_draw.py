@@ -163,12 +163,24 @@ def test_width_within_tolerance_passes(pair, tmp_path):
     assert len(pair.match(path)[KEY_A]) == 2
 
 
+def test_shorted_dummy_is_dropped(pair, tmp_path):
+    path = edited(tmp_path, "X7 ", "X8 VSS VSS VSS__2 VSS sg13_lv_nmos w=0.3u l=0.45u\nX7 ")
+    pieces = pair.match(path)
+    assert all("x8" not in [piece.name for piece in found] for found in pieces.values())
+
+
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
 
 def test_unmatched_transistor_fails(pair, tmp_path):
     path = edited(tmp_path, "X7 ", "X8 tail VSS tail__3 VSS sg13_lv_nmos w=0.3u l=0.45u\nX7 ")
+    with pytest.raises(draw.DrawError, match="matches no key"):
+        pair.match(path)
+
+
+def test_dummy_with_one_open_end_fails(pair, tmp_path):
+    path = edited(tmp_path, "X7 ", "X8 VSS VSS tail VSS sg13_lv_nmos w=0.3u l=0.45u\nX7 ")
     with pytest.raises(draw.DrawError, match="matches no key"):
         pair.match(path)
 

@@ -2,7 +2,7 @@
 
 This page is written by benches/crossings.py (`make crossings`). Change the script or run it again rather than edit the page.
 
-The sign-off corners move process, supply and temperature together. The crossings below pull them apart within the ranges of the specification (1.08 to 1.32 V on either supply, 0 to 85 C), so that a block which only works while its supplies track, or while its passives follow its transistors, is seen. Each block's shortest bench is run once at each crossing, outside CI. Every figure on this page comes from the schematic netlists, made by `python3 benches/crossings.py` on commit 1889813 with uncommitted changes. The noise figure is an estimate from .noise at the decision point, not a periodic noise analysis.
+The sign-off corners move process, supply and temperature together. The crossings below pull them apart within the ranges of the specification (1.08 to 1.32 V on either supply, 0 to 85 C), so that a block which only works while its supplies track, or while its passives follow its transistors, is seen. Each block's shortest bench is run once at each crossing, outside CI. Every figure on this page comes from the schematic netlists, made by `make crossings` on commit 6ad6c81. The noise figure is an estimate from .noise at the decision point, not a periodic noise analysis.
 
 ## 1 Crossings
 
@@ -55,6 +55,6 @@ The wall time of each run is given below in seconds. Two runs shared the machine
 
 | Bench           | slow_cold | fast_hot_low | vdda_high | vdd_high | vdd_absent | ss_bcs | ff_wcs |
 |-----------------|-----------|--------------|-----------|----------|------------|--------|--------|
-| noise bench     | 2         | 2            | 2         | 2        | n/a        | 2      | 2      |
-| late-cell trial | 2         | 1            | 1         | 1        | n/a        | 1      | 1      |
-| power-down deck | 88        | 673          | 72        | 895      | 23         | 81     | 638    |
+| noise bench     | 2         | 2            | 2         | 2        | n/a        | 2      | 3      |
+| late-cell trial | 2         | 1            | 1         | 1        | n/a        | 1      | 2      |
+| power-down deck | 82        | 851          | 74        | 1198     | 28         | 87     | 743    |

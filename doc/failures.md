@@ -88,7 +88,7 @@ Cause: ngspice keeps the last Newton iterate of a failed time step and starts th
 Fix, in three parts:
 
 - Estimated wire loads on every net of every leaf (DR-13).
-- A step pacer in every cell trial and in the macro (benches/cellbench.py). It drives bench-only capacitors with windowed sine currents, so that the truncation test itself holds the step near 0.15 ns around each clock, address and power edge, near 3 ns while an addressed cell's clock is high, and near 1.2, 0.45 and 0.2 ns as the lower of its nodes 1 and 2 falls below 0.85 V and 0.7 V and the higher of nodes 3 and 4 swings from 0.3 V to the rail. It connects to nothing of the macro. Unlike a breakpoint, which cuts the next step to a tenth of the gap, it costs one time point per step.
+- A step pacer in every cell trial and in the macro (benches/cellbench.py). It drives bench-only capacitors with windowed sine currents, so that the truncation test itself holds the step near 0.15 ns around each clock, address and power edge, near 3 ns while an addressed cell's clock is high (1.5 ns since entry 12), and near 1.2, 0.45 and 0.2 ns as the lower of its nodes 1 and 2 falls below 0.85 V and 0.7 V and the higher of nodes 3 and 4 swings from 0.3 V to the rail. It connects to nothing of the macro. Unlike a breakpoint, which cuts the next step to a tenth of the gap, it costs one time point per step.
 - The macro transient runs in segments of eight clock cycles (benches/segments.py), each started from the node voltages at the end of the one before through .ic. A segment that stops keeps its points up to 5 ns before the stop and goes on from there with the paced steps halved for 200 ns. A restart at 2.2 us of the cut-down deck reproduced the unbroken run's decision times within 1e-15 s. A cell trial that stops is run again with the paced steps halved.
 
 Three faults of the first pacer were found on the way and mended. Windows keyed only to nodes 1 and 2 opened at slow while the step had already grown to 13 ns, longer than half a sine period, so the pacer was not seen and the run stopped at a decision; the first window now opens with the cell's own clock, and each next window steps down by less than 2.5 times. Without a window on nodes 3 and 4, the SR latch and the bit path flipped within one 0.35 ns step and the run stopped. The restart first ran the rest of a whole segment with halved steps, which doubled its cost; it now runs 200 ns so.
@@ -96,3 +96,11 @@ Three faults of the first pacer were found on the way and mended. Windows keyed 
 Result: the wake-up and 64 reads ran to the end at typ, slow and fast, with no wrong bit among 56, 56 and 55 judged cells (standalone runs of benches/macro.py with a sign-off-style environment, schematic; doc/cpu_time.md). The typ and slow runs needed no restart, and the fast run restarted four pieces. The cost is about 30 minutes of CPU a corner, against a budget of 15 (doc/cpu_time.md).
 
 The pacer's effect on the offset is checked by the offset bench at every corner, which searches two draws again with a fixed 0.1 ns step (row step_control, at most 0.1 mV).
+
+## 12 Step control at fast
+
+CI's run of the offset bench at fast printed step_error_mv = 0.15, over the 0.1 mV of row step_control, while typ and slow held. The first reference draw (mc01) read 14.050 mV with the pacer and 13.900 mV with a fixed 0.1 ns step (13.950 mV with 0.05 ns). Halving every paced step, or the integration window's step alone, or the edge step alone, brought it to 13.900 mV, while halving the decision or latch window's step left it at 14.050 mV.
+
+Cause: the pacer held the step near 3 ns while the cell's clock was high. At fast, nodes 1 and 2 discharge within a few such steps, so the truncation error of the integration itself shifts the offset.
+
+Fix: the integration window's step is 1.5 ns. Searched again outside sign-off (benches/offset.py searches with a crossing-style environment, schematic), both reference draws agree with the 0.1 ns reference within 0.05 mV at typ, slow and fast, the search's resolution. CI's offset bench gives the signed figure at each corner.
