@@ -6,12 +6,17 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN    := $(basename $(notdir $(wildcard layout/sk_*.tcl)))
+LAYOUTS  := $(patsubst %,build/layout/%.gds,$(DRAWN))
+LVS      := $(patsubst %,build/lvs/%.spice,$(DRAWN))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists unit test signoff macro crossings clean
+.PHONY: all netlists layout pictures unit test signoff macro crossings clean
 
-all: netlists
+all: netlists layout
 
 # Leaf netlists
 # xschem runs one at a time because parallel runs can exit without a netlist.
@@ -26,13 +31,39 @@ build/netlists/%.spice: cells/%.sch | build/netlists
 build/netlists:
 	mkdir -p $@
 
-.NOTPARALLEL: $(NETLISTS)
+# LVS netlists of the drawn leaves: the estimated wire loads carry
+# lvs_ignore=open, so this netlisting drops them (the layout has real wires).
+build/lvs/%.spice: cells/%.sch | build/lvs
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	    -o build/lvs $<
+	test -s $@
+
+build/lvs:
+	mkdir -p $@
+
+# The column reads the drawn bit cell, and its LVS netlist is the macro's
+# column without its estimated CLKC, Q and VCM wire loads.
+build/layout/sk_column.gds: build/layout/sk_bitcell.gds
+
+build/lvs/sk_column.spice: spice/sk_column.spice | build/lvs
+	sed '/^cwire/d' $< > $@
+
+.NOTPARALLEL: $(NETLISTS) $(LVS)
+
+# Layouts, drawn by Magic Tcl scripts
+layout: $(LAYOUTS) $(LVS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
 
 # Tests
-unit: netlists
+unit: netlists layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -41,9 +72,15 @@ signoff: netlists
 test: unit signoff
 
 # Main job: wake-up and 64 reads of the whole macro at typical
-macro: netlists
+macro: netlists layout
 	signoff sim signoff/sanctum_key.toml macro --corner typ
 	cat build/signoff/sanctum_key.sim.macro/spec/macro/typ/reads.txt
+
+# Layout pictures for the datasheet, outside CI (KLayout)
+pictures: doc/sk_bitcell.png
+
+doc/sk_bitcell.png: build/layout/sk_bitcell.gds layout/png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd size=800
 
 # Crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: netlists

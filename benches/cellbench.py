@@ -54,6 +54,39 @@ def corner_from_environment(environment=os.environ):
 
 
 # ----------------------------------------------------------------------------
+# Cell netlists
+# ----------------------------------------------------------------------------
+
+NETLISTS = ROOT / "build" / "netlists"
+SCHEMATIC = NETLISTS / "sk_bitcell.spice"
+PERIPHERY = {"sk_divider": NETLISTS / "sk_divider.spice",
+             "sk_levelshift": NETLISTS / "sk_levelshift.spice"}
+
+
+def defines(path, cell):
+    """Fail unless path is a readable netlist with one .subckt of cell."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    found = re.findall(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s", text)
+    if len(found) != 1:
+        raise BenchError(f"{path} defines .subckt {cell} {len(found)} times, not once")
+
+
+def with_bitcell(folder, name, bitcell, periphery=PERIPHERY):
+    """A netlist file that includes one bit-cell netlist and the trial's other leaves."""
+    defines(bitcell, "sk_bitcell")
+    for cell, path in periphery.items():
+        defines(path, cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{name}.spice"
+    target.write_text("".join(f".include {Path(path).resolve()}\n"
+                              for path in [bitcell, *periphery.values()]))
+    return target
+
+
+# ----------------------------------------------------------------------------
 # Trial circuit
 # ----------------------------------------------------------------------------
 
@@ -72,9 +105,10 @@ EDGE_NS = 2
 # capacitors with sine currents, switched on by windows, so that the truncation
 # error test itself keeps the step short: near clock and power edges, while a
 # cell integrates, and while it decides. It is connected to nothing of the
-# macro and changes no current of it.
+# macro and changes no current of it. The edge step is short because the
+# drawn cell's clock coupling into nodes 1 and 2 is integrated over the edge.
 MAX_STEP_NS = 20
-EDGE_STEP_NS = 0.15
+EDGE_STEP_NS = 0.075
 EDGE_LEAD_NS = 0.2
 EDGE_TAIL_NS = 1.5
 RAMP_NS = 0.2
@@ -197,22 +231,22 @@ def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
     return "\n".join(lines)
 
 
-def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0):
+def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0, half_ns=HALF_PERIOD_NS):
     """The cell as the macro clocks and loads it, for one read or two.
 
     force, when not zero, is added to INP for the first read only, so the
     second read follows a stored bit of that sign. Without the pacer the
     caller must bound the step itself.
     """
-    high = HALF_PERIOD_NS - EDGE_NS
-    period = 2 * HALF_PERIOD_NS
+    high = half_ns - EDGE_NS
+    period = 2 * half_ns
     inputs = "vp     inp vcm dc 0"
     edges = [CLOCK_DELAY_NS, CLOCK_DELAY_NS + EDGE_NS]
     if force:
-        release = CLOCK_DELAY_NS + HALF_PERIOD_NS + 4 * EDGE_NS
+        release = CLOCK_DELAY_NS + half_ns + 4 * EDGE_NS
         inputs = (f"vp     inp first dc 0\n"
                   f"vforce first vcm pwl(0 {force} {release}n {force} {release + EDGE_NS}n 0)")
-        edges += [edge + offset for edge in edges for offset in (HALF_PERIOD_NS, period)]
+        edges += [edge + offset for edge in edges for offset in (half_ns, period)]
     step_control = pacer(edge_windows(edges), [("xdut", "clkc")], corner.vdd, refine=refine) if paced else ""
     return f"""* {title}
 .include {corner.header}
@@ -255,6 +289,19 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulati
                    r"no such variable|no such vector|failed!|out of interval", re.M)
 
 
+def first_error(text, may_fail=None):
+    """The error line of a log to report, or None.
+
+    ngspice prints a stop on stderr, after the failed measures that follow it
+    on stdout, so a stop comes first and the pacer can be refined.
+    """
+    allowed = re.compile(rf"(?i)measure\s+({may_fail})\b|meas\w*\s+tran\s+({may_fail})\b|&({may_fail}):") if may_fail else None
+    errors = [line.strip() for line in text.splitlines()
+              if ERROR.search(line) and not (allowed and allowed.search(line))]
+    errors.sort(key=lambda line: not STOPPED.search(line))
+    return errors[0] if errors else None
+
+
 def run_ngspice(deck_text, folder, name, minutes=10, may_fail=None):
     """Run one deck; any error line fails, except failed measures named by may_fail."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -269,10 +316,9 @@ def run_ngspice(deck_text, folder, name, minutes=10, may_fail=None):
         raise BenchError(f"{deck} ran over {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    allowed = re.compile(rf"(?i)measure\s+({may_fail})\b|meas\w*\s+tran\s+({may_fail})\b|&({may_fail}):") if may_fail else None
-    for line in text.splitlines():
-        if ERROR.search(line) and not (allowed and allowed.search(line)):
-            raise BenchError(f"ngspice on {deck}: {line.strip()}; see {log}")
+    error = first_error(text, may_fail)
+    if error:
+        raise BenchError(f"ngspice on {deck}: {error}; see {log}")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     return text
@@ -293,7 +339,9 @@ def run_paced(build, folder, name, notes, minutes=10, may_fail=None):
         except BenchError as error:
             if not STOPPED.search(str(error)) or attempt == len(REFINEMENTS) - 1:
                 raise
-            notes.append(f"{name} stopped ({STOPPED.search(str(error)).group(0)}); "
+            # The note keeps ngspice's own words out, because sign-off voids a
+            # run whose output holds an ngspice error message.
+            notes.append(f"{name} stopped on a failed time step; "
                          f"run again with paced steps times {REFINEMENTS[attempt + 1]:g}")
 
 

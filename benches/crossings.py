@@ -263,7 +263,10 @@ def read_setup(config=CONFIG, pdk_root=None):
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
     data = tomllib.loads(config.read_text())
-    schematics = {cell["name"]: ROOT / cell["schematic"] for cell in data.get("cell", [])}
+    # A drawn leaf names its LVS netlist, which lacks the estimated wire loads,
+    # so every leaf is taken from the netlisting that keeps them.
+    schematics = {cell["name"]: ROOT / "build" / "netlists" / f"{cell['name']}.spice"
+                  for cell in data.get("cell", [])}
     benches = {bench["name"]: bench for bench in data.get("bench", [])}
     if "noise" not in benches or "command" not in benches["noise"]:
         raise BenchError(f"{config} has no noise command bench")

@@ -13,13 +13,17 @@ The input-referred density is weighted by the integrator's window,
 |sinc(pi f T)|^2, and integrated from 1 kHz (about one vote of 15 reads).
 """
 
+import dataclasses
 import math
 import re
 import sys
 from pathlib import Path
 
-from cellbench import (BenchError, CLOCK_DELAY_NS, corner_from_environment,
-                       run_ngspice, run_paced, tagged, trial_circuit)
+from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, corner_from_environment,
+                       run_ngspice, run_paced, tagged, trial_circuit, with_bitcell)
+
+sys.path.insert(0, str(ROOT / "mismatch"))
+import draw  # noqa: E402
 
 READ_STEP = 1e-3
 START_HZ = 1e3
@@ -87,6 +91,16 @@ def probe_cell(netlist_text, cell="sk_bitcell", nodes=("n1", "n2")):
 # Runs
 # ----------------------------------------------------------------------------
 
+def input_devices(netlist):
+    """Names of the pieces of the INP device in a netlist of the cell."""
+    cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
+    pieces = cell_draw.match(netlist)
+    keys = [key for key in pieces if key.model == "sg13_lv_nmos" and key.gate == "inp"]
+    if len(keys) != 1:
+        raise BenchError("INP device not found by key")
+    return [piece.name for piece in pieces[keys[0]]]
+
+
 def decision_point(corner):
     sample = CLOCK_DELAY_NS + 300
     half = corner.vdd / 2
@@ -121,8 +135,12 @@ echo point $&tclk $&tdec $&vdec $&qv
     return decided - clock, common
 
 
-def noise_density(corner, common):
-    probe = probe_cell(corner.netlist.read_text())
+def noise_density(corner, common, bitcell):
+    pieces = input_devices(bitcell)
+    bias = "\n".join(["let gm = 0", "let id = 0"] + [
+        f"let {name} = {name} + @n.xdut.{piece}.nsg13_lv_nmos[{vector}]"
+        for piece in pieces for name, vector in (("gm", "gm"), ("id", "ids"))])
+    probe = probe_cell(Path(bitcell).read_text())
     (corner.folder / "probe.spice").write_text(probe)
     deck = f"""* noise at the decision point
 .include {corner.header}
@@ -143,8 +161,7 @@ xload bit q 0 0 0 0 0 vdda 0 sg13g2_mux4_1
 .control
 set numdgt=10
 op
-let gm = @n.xdut.xma.nsg13_lv_nmos[gm]
-let id = @n.xdut.xma.nsg13_lv_nmos[ids]
+{bias}
 echo bias $&gm $&id
 noise v(node1, node2) vp dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ}
 setplot noise1
@@ -162,13 +179,30 @@ wrdata spectrum.txt inoise_spectrum
     return read_spectrum(corner.folder / "spectrum.txt"), gm / current
 
 
+def estimate(corner, bitcell):
+    """Integrated noise (V), window (s), common mode (V) and gm/Id with one bit-cell netlist."""
+    window, common = decision_point(corner)
+    spectrum, gm_id = noise_density(corner, common, bitcell)
+    return integrated_noise(spectrum, window), window, common, gm_id
+
+
 def main():
     corner = corner_from_environment()
-    window, common = decision_point(corner)
-    spectrum, gm_id = noise_density(corner, common)
-    sigma = integrated_noise(spectrum, window)
-    print("note: noise is an estimate from .noise at the decision point, schematic")
+
+    # The row stays on the schematic, with the estimated wire loads; the
+    # netlist that sign-off gives, extracted once the cell is drawn, is
+    # estimated beside it.
+    folder = corner.folder / "schematic"
+    schematic = dataclasses.replace(corner, folder=folder,
+                                    netlist=with_bitcell(folder, "cells", SCHEMATIC))
+    sigma, window, common, gm_id = estimate(schematic, SCHEMATIC)
+    folder = corner.folder / "extracted"
+    folder.mkdir(parents=True, exist_ok=True)
+    extracted, *_ = estimate(dataclasses.replace(corner, folder=folder), corner.netlist)
+
+    print("note: noise is an estimate from .noise at the decision point; vn_in_mv is the schematic's")
     print(f"vn_in_mv = {sigma * 1e3:.4f}")
+    print(f"vn_in_extracted_mv = {extracted * 1e3:.4f}")
     print(f"window_ns = {window * 1e9:.2f}")
     print(f"decision_common_v = {common:.4f}")
     print(f"gm_id = {gm_id:.2f}")

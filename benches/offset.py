@@ -26,15 +26,19 @@ DRAWS = [f"mc{number:02d}" for number in range(1, 41)]
 # Search grid
 # The ends sit just beyond +-100 mV and the grid is offset by half a step,
 # so no trial lands on vd = 0 where an undrawn cell is exactly metastable.
-STEP = 0.05e-3
-LOW_END = -102.375e-3
-HIGH_END = 102.425e-3
-BISECTIONS = 12
-SAMPLE_NS = CLOCK_DELAY_NS + 200
+STEP = 0.0125e-3
+LOW_END = -102.39375e-3
+HIGH_END = 102.40625e-3
+BISECTIONS = 14
+# ngspice echoes vd to six digits, so a trial is matched to a tenth of a step.
+SAMPLE_NS = CLOCK_DELAY_NS + 400
 KNOWN_SHIFT = 10e-3
 KNOWN_TOLERANCE = 0.5e-3
 LATE_SIGMAS = 4
 LATE_STEP = 3e-3
+# The late cell's clock stays high for 1 us, so that a decision later than the
+# macro's 500 ns high phase is measured and judged instead of lost.
+LATE_HALF_NS = 1000
 
 # Checks of the bench itself
 # Two draws are searched again with a fixed 0.1 ns step and no pacer; a read
@@ -64,29 +68,35 @@ def trial_lines(corner, vd_expression, sample_ns, stop_ns, read=1, step_ns=MAX_S
   echo trial $&vm $&qv $&n3v $&n4v $&tclk $&tdec"""
 
 
-def search_control(corner, alters, readback, read=1, step_ns=MAX_STEP_NS):
-    sample = SAMPLE_NS + (read - 1) * 2 * HALF_PERIOD_NS
-    trial = trial_lines(corner, "vm", sample, sample, read, step_ns)
-    return "\n".join([".control", "set numdgt=12", *alters, f"""let vm = {LOW_END}
+def bisection(trial, vdd, low=LOW_END, high=HIGH_END, count=BISECTIONS):
+    """Control lines that run the trial at both ends, then bisect on vm."""
+    return f"""let vm = {low}
 {trial}
 destroy all
-let vm = {HIGH_END}
+let vm = {high}
 {trial}
 destroy all
-let lo = {LOW_END}
-let hi = {HIGH_END}
+let lo = {low}
+let hi = {high}
 let k = 0
-while k < {BISECTIONS}
+while k < {count}
   let vm = (lo + hi) / 2
 {trial}
-  if qv > {corner.vdd / 2}
+  if qv > {vdd / 2}
     let hi = vm
   else
     let lo = vm
   end
   destroy all
   let k = k + 1
-end""", *readback, ".endc", ".end", ""])
+end"""
+
+
+def search_control(corner, alters, readback, read=1, step_ns=MAX_STEP_NS):
+    sample = SAMPLE_NS + (read - 1) * 2 * HALF_PERIOD_NS
+    trial = trial_lines(corner, "vm", sample, sample, read, step_ns)
+    return "\n".join([".control", "set numdgt=12", *alters, bisection(trial, corner.vdd),
+                       *readback, ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------------
@@ -123,12 +133,12 @@ def bisect(trials, low=LOW_END, high=HIGH_END, count=BISECTIONS):
     if len(trials) != count + 2:
         raise BenchError(f"{len(trials)} trials, expected {count + 2}")
     (vd_low, one_low, _), (vd_high, one_high, _) = trials[:2]
-    if abs(vd_low - low) > 1e-7 or abs(vd_high - high) > 1e-7:
+    if abs(vd_low - low) > STEP / 10 or abs(vd_high - high) > STEP / 10:
         raise BenchError("end trials not at the ends of the range")
     if one_low or not one_high:
         raise BenchError("the cell does not read 0 at the low end and 1 at the high end")
     for vd, reads_one, _ in trials[2:]:
-        if abs(vd - (low + high) / 2) > 1e-7:
+        if abs(vd - (low + high) / 2) > STEP / 10:
             raise BenchError(f"trial at {vd * 1e3:.4f} mV is off the bisection")
         if reads_one:
             high = vd
@@ -188,10 +198,11 @@ def late_decision(corner, cell_draw, divider_draw):
     shift = LATE_SIGMAS * common
     alters = [draw.alter_line("xdut", name, model, shift)
               for name, model in input_pieces(cell_draw, corner.netlist, ("inp", "inn"))]
-    sample = CLOCK_DELAY_NS + HALF_PERIOD_NS - 5
+    sample = CLOCK_DELAY_NS + LATE_HALF_NS - 5
     trial = trial_lines(corner, "vm", sample, sample)
     control = "\n".join([".control", *alters, f"let vm = {LATE_STEP}", trial, ".endc", ".end", ""])
-    text = run_paced(lambda refine: trial_circuit(corner, "late-cell trial", refine=refine) + control,
+    text = run_paced(lambda refine: trial_circuit(corner, "late-cell trial", refine=refine,
+                                                  half_ns=LATE_HALF_NS) + control,
                      corner.folder, "late", NOTES)
     (vd, reads_one, decided), = read_trials(tagged(text, "trial"), corner.vdd)
     if not reads_one:
@@ -225,7 +236,7 @@ def main():
         search = run_search(corner, name, alters, readback)
         offsets.append(search.offset)
         decisions.append(search.decision)
-        print(f"{name}_mv = {search.offset * 1e3:.3f}")
+        print(f"{name}_mv = {search.offset * 1e3:.4f}")
 
     late, shift = late_decision(corner, cell_draw, divider_draw)
 
@@ -238,17 +249,17 @@ def main():
         reference = run_search(corner, f"{name}_reference", alters, reference=True)
         step_errors.append(offsets[DRAWS.index(name)] - reference.offset)
 
-    print(f"nominal_mv = {nominal.offset * 1e3:.3f}")
-    print(f"known_error_mv = {known_error * 1e3:.3f}")
+    print(f"nominal_mv = {nominal.offset * 1e3:.4f}")
+    print(f"known_error_mv = {known_error * 1e3:.4f}")
     print(f"sigma_mv = {statistics.stdev(offsets) * 1e3:.3f}")
     print(f"mean_mv = {statistics.mean(offsets) * 1e3:.3f}")
     print(f"t_eval_ns = {max(decisions) * 1e9:.2f}")
     print(f"late_shift_mv = {shift * 1e3:.2f}")
     print(f"late_decision_ns = {late * 1e9:.2f}")
-    print(f"after_one_mv = {after_one.offset * 1e3:.3f}")
-    print(f"after_zero_mv = {after_zero.offset * 1e3:.3f}")
-    print(f"history_mv = {(after_one.offset - after_zero.offset) * 1e3:.3f}")
-    print(f"step_error_mv = {worst(step_errors) * 1e3:.3f}")
+    print(f"after_one_mv = {after_one.offset * 1e3:.4f}")
+    print(f"after_zero_mv = {after_zero.offset * 1e3:.4f}")
+    print(f"history_mv = {(after_one.offset - after_zero.offset) * 1e3:.4f}")
+    print(f"step_error_mv = {worst(step_errors) * 1e3:.4f}")
     for note in NOTES:
         print(f"note: {note}")
 

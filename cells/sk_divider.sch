@@ -20,9 +20,10 @@ m=1
 T {about 1.3 uA at typ; ten 22 um bars} 240 -580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -590 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 200 -530 0 0 {name=l2 lab=VCM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -400 0 0 {name=M1 l=0.45u w=12u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode replica of the input device, 40 fingers of its own 0.3/0.45,} 240 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -400 0 0 {name=M1 l=0.45u w=6u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode replica of the input device, 20 fingers of its own 0.3/0.45,} 240 -440 0 0 0.2 0.2 {}
 T {so the pair current follows the rhigh current} 240 -420 0 0 0.2 0.2 {}
+T {20 and not 40, for the drawn cell's wiring on nodes 1 to 4 (failures, entry 14)} 240 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 -400 0 0 {name=l3 lab=VCM}
 C {lab_pin.sym} 200 -430 0 1 {name=l4 lab=VCM}
 C {lab_pin.sym} 200 -400 0 1 {name=l5 lab=VSS}

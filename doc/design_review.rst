@@ -36,18 +36,20 @@ R2-1 to R2-4 come from the second review.
      - blocks offset_sigma on the layout
      - Key on model, gate and the unordered drain and source pair, with
        ``__k`` suffixes stripped. Fail on an unmatched transistor, a key
-       with no piece, or pieces whose W sum is off by 1 %.
+       with no piece, or pieces whose W sum is off by 1 %. A dummy with
+       drain, gate and source on one net is dropped, as LVS drops it.
      - tests/test_draw.py (mirrored, split, renamed and suffixed pieces,
-       and each failure). Not yet run on an extracted cell, because no
-       layout exists.
+       shorted dummies, and each failure); every drawn search of the
+       offset and macro benches on the extracted cell, which matches its
+       27 keys to 29 pieces and skips its four dummies
    * - DR-3
      - A plain resistive VCM does not track the threshold, so the pair
        current spreads about 130 times over corners.
      - blocks macro_signs at slow, wake
      - The divider's lower leg is a diode replica of the input device
-       (40 fingers of its own W and L).
+       (20 fingers of its own W and L, 40 before the cell was drawn).
      - noise bench (gm_id, window_ns at every corner), offset bench
-       (t_eval_ns); the macro at slow is not yet measured
+       (t_eval_ns); the macro bench at slow
    * - DR-4
      - Stage-1 gain collapses at hot and high supply if stage 2 fires a
        PMOS threshold down, raising the latch's share of the offset and
@@ -87,21 +89,20 @@ R2-1 to R2-4 come from the second review.
      - likely miss of wake
      - The wake figure is timed on the addressed cell's stage-2 output,
        and the reads start at a judged cell.
-     - macro bench (wake_us), written and unit-tested, not yet measured
-       because the macro transient stops (signoff/pending)
+     - macro bench (wake_us, row wake at every corner that it names)
    * - DR-9
      - 64 clock gates cost 1.2 uA, and a plain AND of CLK with a decoded
        ADDR can glitch.
      - risk for active_current, macro_signs
      - 16 sg13g2_lgcp_1 and 64 sg13g2_and2_1 of a row and a column clock.
-     - macro bench (stray_clock_pulses, row stray_clocks; active_ua),
-       not yet measured because the macro transient stops
-       (signoff/pending)
+     - macro bench (stray_clock_pulses, row stray_clocks; active_ua, row
+       active_current)
    * - DR-10
      - A noise deck run on the extracted cell reads 10 to 20 % low.
      - risk of a false pass
      - Noise is a command bench on the xschem netlist and is labelled as
-       a schematic estimate.
+       a schematic estimate. The extracted cell's estimate is printed
+       beside it (vn_in_extracted_mv) and judges nothing.
      - noise bench
    * - DR-11
      - A search that never decides ends at the range limit and inflates
@@ -140,9 +141,12 @@ R2-1 to R2-4 come from the second review.
    * - R2-4
      - The drawn column gets no DRC, LVS or extracted simulation.
      - risk of a position-dependent offset or a short
-     - sk_column will get its own configuration of kind analog, with a row
-       comparing an edge and a middle cell with the isolated cell.
-     - not yet covered: no layout exists (signoff/pending)
+     - sk_column has its own configuration of kind analog, with DRC, LVS,
+       extraction and a row comparing an edge and a middle cell with the
+       isolated cell.
+     - signoff/sk_column.toml, row column_offset (cells 0 and 31 of the
+       extracted column minus the isolated extracted cell, without
+       mismatch, within 1 mV at every corner)
    * - DR-12
      - ngspice names are case-blind, so the buffered nets addr0 to addr5
        inside sk_gating were its ports ADDR0 to ADDR5, and each VDDA_SW
@@ -197,13 +201,17 @@ R2-1 to R2-4 come from the second review.
      - high
      - The drawn cell's own configuration holds a binding project row on
        the offset that the layout adds, and the layout fault aims there.
-     - not yet covered: the cell is not drawn (signoff/pending)
+     - signoff/sk_bitcell.toml, row layout_offset (extracted minus
+       schematic, both searched without mismatch, within 1 mV at every
+       corner); fault unmirrored_feed_plate, a TopMetal1 plate drawn by
+       hand on one side, which passes DRC and LVS and must fail that row
    * - DR-21
      - LVS refuses ideal capacitors, so drawing the cell would strip its
        estimated wire loads from the schematic figures.
      - medium
      - Every wire load carries lvs_ignore=open. The leaf is netlisted
        twice, with the loads for simulation and without them for LVS.
-     - a netlisting of sk_bitcell with lvs_ignore set kept the cap_cmim
-       devices and none of the wire loads; not yet in the build, because
-       no cell is drawn
+     - the Makefile's build/lvs netlisting, which the LVS of
+       signoff/sk_bitcell.toml and signoff/sanctum_key.toml reads; the
+       noise bench and the layout_offset bench include build/netlists
+       for their schematic figures

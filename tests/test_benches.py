@@ -301,3 +301,22 @@ def test_judge_fails_on_unresolved_read():
     at["up5"], at["down5"] = 0.6, 0.5
     with pytest.raises(BenchError, match="not resolved"):
         macro.judge(at, schedule, SIGNS, VDD, VDD)
+
+
+# ----------------------------------------------------------------------------
+# ngspice log errors
+# ----------------------------------------------------------------------------
+
+def test_stop_is_reported_before_failed_measures():
+    text = ("trial 1 2 3\n meas tran qv find v(q) at=420n failed!\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 4.5e-08\n")
+    assert cellbench.first_error(text).startswith("doAnalyses: TRAN:  Timestep too small")
+
+
+def test_first_error_kept_without_a_stop():
+    text = "Error: first\n meas tran qv find v(q) at=420n failed!\n"
+    assert cellbench.first_error(text) == "Error: first"
+
+
+def test_allowed_measure_is_not_an_error():
+    assert cellbench.first_error(" meas tran tdec when s34=0.6 rise=1 failed!\n", "tdec") is None

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# layout_offset.py -- offset that the drawn bit cell adds
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import sys
+
+from cellbench import SCHEMATIC, BenchError, corner_from_environment, with_bitcell
+from offset import NOTES, run_search
+
+
+def added_offset(schematic, extracted):
+    """Offset that the layout adds, extracted minus schematic, in volts."""
+    return extracted - schematic
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = corner_from_environment()
+
+    offsets = {}
+    for name, bitcell in (("schematic", SCHEMATIC), ("extracted", corner.netlist)):
+        folder = corner.folder / name
+        netlist = with_bitcell(folder, "cells", bitcell)
+        search = run_search(dataclasses.replace(corner, netlist=netlist, folder=folder), name, [])
+        offsets[name] = search.offset
+        print(f"{name}_mv = {search.offset * 1e3:.4f}")
+
+    added = added_offset(offsets["schematic"], offsets["extracted"])
+    print(f"added_mv = {added * 1e3:.4f}")
+    for note in NOTES:
+        print(f"note: {note}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"layout offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

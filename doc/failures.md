@@ -104,3 +104,28 @@ CI's run of the offset bench at fast printed step_error_mv = 0.15, over the 0.1 
 Cause: the pacer held the step near 3 ns while the cell's clock was high. At fast, nodes 1 and 2 discharge within a few such steps, so the truncation error of the integration itself shifts the offset.
 
 Fix: the integration window's step is 1.5 ns. Searched again outside sign-off (benches/offset.py searches with a crossing-style environment, schematic), both reference draws agree with the 0.1 ns reference within 0.05 mV at typ, slow and fast, the search's resolution. CI's offset bench gives the signed figure at each corner.
+
+The drawn cell moved the same check again. Extracted, the two reference draws at typ read 14.163 and -3.788 mV with the pacer against 14.263 and -3.900 mV with the fixed 0.1 ns step, at a search resolution of 0.0125 mV (the search now bisects 14 times, so that the 0.1 mV row is not judged on a 0.05 mV grid). Halving each window's step in turn showed that only the edge step moved them, because the clock couples into nodes 1 and 2 of the drawn cell through its wiring and that charge is integrated over the edge. The edge step is now 0.075 ns. At slow the paced figures (14.475 and -4.112 mV) then no longer moved when every paced step was halved, while the 0.1 ns reference moved toward them when its own step was halved (14.388 to 14.437 mV and -4.037 to -4.062 mV), so the remaining difference at slow is mostly the reference's own step error. These searches were run outside sign-off with the extracted cell of signoff/sanctum_key.toml at typ, slow and fast; CI's offset bench gives the figures of record.
+
+The extracted cell also decides later at slow than the schematic, up to about 185 ns after the clock edge at 1 mV, which left stage 2 short of its swing at the old sample time of 200 ns. The offset searches now sample 400 ns after the edge, within the 500 ns high phase. A trial that stopped was once reported by its failed measures rather than by the stop, because ngspice prints the stop on stderr after them, so it was not run again with finer steps. The stop is now reported first.
+
+## 13 Column layout
+
+The first column failed DRC with 31 spacing errors on each of Metal2, Metal3 and Metal4. The upright via islands of the bit cell's CLK stack reached y = 0.02 um, so two cells that meet at a VSS rail brought them 0.04 um apart. The stack is now laid flat, and it exists on the left side only, so the cell's mirror symmetry is unchanged. On that same layout Magic's ext2spice did not fail but ran without end, writing an infinite coupling capacitance between neighbouring CLKC nets, so a layout with near-touching shapes can hang extraction instead of failing it. The run was ended by its process id.
+
+The first column bench wrote its trial netlist to cells.spice in the run folder, which replaced sign-off's own netlist file with an include of itself and failed with "no .subckt sk_bitcell". The trial netlist is now trial.spice.
+
+## 14 Late cell at slow, extracted
+
+On the extracted cell the late-cell trial (+3 mV, both input devices 4 sigma slow) did not decide within the 500 ns high phase at slow, and the offset bench stopped there. With the clock held high for 1 us the decision comes 505.9 ns after the edge, against 224.4 ns on the schematic and the 450 ns of row late_cell. The drawn wiring about doubles the capacitance of nodes 1 and 2 (3.8 fF of wiring each beside the 1.2 x 1.2 um cap_cmim, where the schematic estimated 0.5 fF) and puts 8 fF on each of nodes 3 and 4 (the schematic estimated 0.3 fF), 2.6 fF of it between them along the parallel cross-coupling risers and Metal5 crossovers.
+
+The late trial now holds the clock high for 1 us, so that a late decision is measured and judged instead of stopping the bench. The macro's classification trials at slow (64 cells at -100, -3, +3 and +100 mV) failed the same way, with 16 cells undecided at the 420 ns sample. The attempts below are late trials at slow outside sign-off on the extracted cell of signoff/sanctum_key.toml:
+
+| Attempt | Change | Decision (ns) |
+|---|---|---|
+| 1 | the cell as drawn | 505.9 |
+| 2 | stage-2 limiter Ml at 0.15/2 um, edited into the extracted netlist | 471.9 |
+| 3 | Ml at 0.15/1 um, edited into the extracted netlist | 436.4 |
+| 4 | divider replica of 20 fingers in place of 40 | 262.0 |
+
+The limiter costs charge from VDDA (attempt 3 took 1.84 against 1.63 pC in a single-cell read at typ) and acts only on stage 2, while most of the delay is the integration of nodes 1 and 2. Fix: the divider's replica has 20 fingers of the input device's 0.3/0.45 um, so each input device carries twice the current at the same rhigh current, and nodes 1 and 2 integrate twice as fast. The charge per read is set by the node capacitance and swing, so the active current hardly moves, and in weak inversion gm/Id falls only a little (27.3 against 29.0 at typ). With the new divider the classification at slow decides every trial within 133 ns, and the fast corner's two reference draws agree with the 0.1 ns step within 0.04 mV. The schematic noise estimate at typ is 0.411 mV (`signoff sim signoff/sanctum_key.toml noise --corner typ`). The fix leaves the drawn wiring of nodes 1 to 4 as it is, which remains the first thing to reduce in a later revision of the layout.
