@@ -234,18 +234,22 @@ def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
 def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0, half_ns=HALF_PERIOD_NS):
     """The cell as the macro clocks and loads it, for one read or two.
 
-    force, when not zero, is added to INP for the first read only, so the
-    second read follows a stored bit of that sign. Without the pacer the
+    force, when not zero, is added to the input difference for the first
+    read only, half on each input so that the common mode stays at VCM, and
+    the second read follows a stored bit of that sign. Without the pacer the
     caller must bound the step itself.
     """
     high = half_ns - EDGE_NS
     period = 2 * half_ns
-    inputs = "vp     inp vcm dc 0"
+    inputs = "vp     inp vcm dc 0\nvn     vcm inn dc 0"
     edges = [CLOCK_DELAY_NS, CLOCK_DELAY_NS + EDGE_NS]
     if force:
         release = CLOCK_DELAY_NS + half_ns + 4 * EDGE_NS
-        inputs = (f"vp     inp first dc 0\n"
-                  f"vforce first vcm pwl(0 {force} {release}n {force} {release + EDGE_NS}n 0)")
+        half = f"pwl(0 {force / 2:g} {release}n {force / 2:g} {release + EDGE_NS}n 0)"
+        inputs = (f"vp     inp firstp dc 0\n"
+                  f"vforcep firstp vcm {half}\n"
+                  f"vn     firstn inn dc 0\n"
+                  f"vforcen vcm firstn {half}")
         edges += [edge + offset for edge in edges for offset in (half_ns, period)]
     step_control = pacer(edge_windows(edges), [("xdut", "clkc")], corner.vdd, refine=refine) if paced else ""
     return f"""* {title}
@@ -259,7 +263,6 @@ vlogic vlogic 0 {corner.vdd_logic}
 * common mode and input step
 xdiv   vdda vcm 0 sk_divider
 {inputs}
-vn     vcm inn dc 0
 
 * clock path of the macro
 vclk   clkin 0 pulse(0 {corner.vdd_logic} {CLOCK_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n {high}n {period}n)

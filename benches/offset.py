@@ -46,7 +46,7 @@ LATE_HALF_NS = 1000
 REFERENCE_DRAWS = ("mc01", "mc02")
 NOTES = []
 REFERENCE_STEP_NS = 0.1
-FORCE = 0.1
+FORCE = 0.25
 
 
 # ----------------------------------------------------------------------------

@@ -129,3 +129,7 @@ The late trial now holds the clock high for 1 us, so that a late decision is mea
 | 4 | divider replica of 20 fingers in place of 40 | 262.0 |
 
 The limiter costs charge from VDDA (attempt 3 took 1.84 against 1.63 pC in a single-cell read at typ) and acts only on stage 2, while most of the delay is the integration of nodes 1 and 2. Fix: the divider's replica has 20 fingers of the input device's 0.3/0.45 um, so each input device carries twice the current at the same rhigh current, and nodes 1 and 2 integrate twice as fast. The charge per read is set by the node capacitance and swing, so the active current hardly moves, and in weak inversion gm/Id falls only a little (27.3 against 29.0 at typ). With the new divider the classification at slow decides every trial within 133 ns, and the fast corner's two reference draws agree with the 0.1 ns step within 0.04 mV. The schematic noise estimate at typ is 0.411 mV (`signoff sim signoff/sanctum_key.toml noise --corner typ`). The fix leaves the drawn wiring of nodes 1 to 4 as it is, which remains the first thing to reduce in a later revision of the layout.
+
+## 15 Two-read trial at slow, extracted
+
+CI's offset bench at slow stopped in the search after a stored 0: at the high end of the range (+102.4 mV) the first read, forced by -100 mV on INP alone, saw +2.4 mV with its common mode 50 mV below VCM, so at slow it did not decide within the high phase and the second read had no decision to measure. The force is now 0.25 V, split as +-125 mV on the two inputs, so the first read sees at least 148 mV with its common mode at VCM. Searched again at slow outside sign-off on the extracted cell, both second reads gave 0.1625 mV and decided within 100 ns.
