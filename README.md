@@ -30,30 +30,55 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-The figures below are schematic figures (no block is drawn yet). The offset and noise figures come from `signoff sim` and standalone runs of the benches during this work, and the macro figures from standalone runs of benches/macro.py with a sign-off-style environment at each corner; doc/cpu_time.md names the runs. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+The figures below come from CI's run of `.ci/run` on a clean clone of commit 19aa992 plus the two-read fix (the run of 23 December 2026, whose sign-off of signoff/sanctum_key.toml stopped at the slow macro, doc/failures.md entry 16). Every bit cell in them is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10), with the extracted estimate beside it. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+
+| Figure | Limit | Cell | typ | slow | fast |
+|---|---|---|---|---|---|
+| Offset sigma, 40 draws (mV) | at least 10 | extracted | 14.80 | 14.83 | 14.90 |
+| Offset without mismatch (mV) | within 1.5 (stretch) | extracted | 0.175 | 0.188 | 0.213 |
+| Known-answer error, 10 mV shift (mV) | within 0.25 (project) | extracted | 0.000 | -0.013 | 0.000 |
+| Paced step against a fixed 0.1 ns step, two draws (mV) | within 0.1 (project) | extracted | 0.013 | 0.100 | 0.038 |
+| Offset after a stored 1 minus after a stored 0 (mV) | within 0.5 (project) | extracted | 0.013 | 0.000 | 0.000 |
+| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | extracted | 93 | 262 | 36 |
+| Input noise, estimate from .noise (mV rms) | at most 0.8 | schematic | 0.411 | 0.395 | 0.483 |
+| Input noise, estimate, not judged (mV rms) | none | extracted | 0.318 | 0.303 | 0.380 |
+| Power-down current, VDDA and VDD (nA) | the specification's, at fast | extracted | | | 4.97 and 12.74 |
+| Macro reads unequal to their cell's sign (bits) | 0 | extracted | 0 of 56 | not run | 0 of 57 |
+| Wake-up to the first valid bit (us) | at most 20, slow | extracted | 1.29 | not run | 0.27 |
+| Active current, both pins (uA) | at most 4, typ | extracted | 2.43 | not run | 5.59 |
+| CLKC pulses on cells not addressed | 0 (project) | extracted | 0 | not run | 0 |
+
+The offset searches resolve 0.0125 mV. At slow the macro bench does not reach its first time point, so its rows there are pending (doc/failures.md, entry 16). The drawn cells' own rows are judged by signoff/sk_bitcell.toml and signoff/sk_column.toml, which CI's run did not reach because the sign-off before them failed. The figures below are from `signoff run signoff/sk_bitcell.toml` on the committed design and from the column bench (extracted):
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Offset sigma, 40 draws (mV) | at least 10 | 14.71 | 14.76 | |
-| Offset without mismatch (mV) | within 1.5 (stretch) | 0.00 | 0.00 | |
-| Known-answer error, 10 mV shift (mV) | within 0.25 (project) | 0.00 | 0.00 | |
-| Paced step against a fixed 0.1 ns step, two draws (mV) | within 0.1 (project) | 0.00 | 0.00 | |
-| Offset after a stored 1 minus after a stored 0 (mV) | within 0.5 (project) | 0.00 | 0.00 | |
-| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | 141 | 225 | |
-| Macro reads unequal to their cell's sign (bits) | 0 | 0 of 56 | 0 of 56 | 0 of 55 |
-| Wake-up to the first valid bit (us) | at most 20, slow | 1.31 | 1.33 | 0.29 |
-| Active current, both pins (uA) | at most 4, typ | 2.46 | 1.69 | 5.63 |
-| CLKC pulses on cells not addressed | 0 (project) | 0 | 0 | 0 |
+| Offset that the layout adds to the cell (mV) | within 1 (project) | 0.175 | 0.188 | 0.213 |
+| Offset that the column adds, cell 0 and cell 31 (mV) | within 1 (project) | 0.138 and 0.138 | | |
 
-The offset figures resolve 0.05 mV, the search's own step. doc/crossings.md holds the crossing runs, and the CI run's own figures replace this table once it has run.
+The column figures are from `signoff sim signoff/sk_column.toml column_offset --corner typ`, made before the divider change of doc/failures.md entry 14, which CI's run replaces. doc/crossings.md holds the crossing runs, made at an earlier revision on the schematic cell.
 
-## 3 Use
+## 3 Layout
+
+The bit cell and the column are drawn by Magic Tcl scripts, which the Makefile runs into build/layout (`make layout`). The bit cell is mirrored about its vertical axis: the input pair is a cross-quad of split devices with dummies at the row ends, and stage 2, the SR latch, the integration capacitors and their wiring are mirror images, so that nodes 1 and 2, and 3 and 4, see equal capacitance. The column places 64 cells by abutment, every second one flipped so that neighbours share a rail, with VSS strapped on the left, VDDA_SW and the VCM trunk on the right, CLKC pins on the left edge and Q pins on the right edge. The macro keeps spice/sk_column.spice, which instantiates the extracted cell.
+
+The drawn cells are listed in the table below, with the figures of `signoff run signoff/sk_bitcell.toml` and `signoff run signoff/sk_column.toml` (extracted).
+
+| Cell | Script | Area | Wiring | Devices |
+|---|---|---|---|---|
+| sk_bitcell | layout/sk_bitcell.tcl | 139.04 um2 (15.6 x 8.8 um) | 42.14 fF | 27 MOS (the input pair split in two each), 2 cap_cmim, 4 shorted dummies |
+| sk_column | layout/sk_column.tcl | 11,377 um2 | 2,910 fF | 64 bit cells |
+
+The bit cell is shown in doc/sk_bitcell.png, which `make pictures` writes with KLayout (layout/png.py).
+
+![sk_bitcell](doc/sk_bitcell.png)
+
+## 4 Use
 
 The main job, a wake-up of the whole macro on transistors and 64 reads at the typical corner, printing each bit against the sign of its cell's offset:
 
     make macro
 
-The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It takes about 30 minutes of CPU at one corner.
+The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It takes about 45 minutes of CPU at one corner with the extracted cells.
 
 The crossing runs, each block's shortest bench at the corners that pull process, supplies and temperature apart, outside CI:
 
@@ -63,13 +88,14 @@ The tests, as CI runs them (unit tests of the measurement code, then `signoff ru
 
     make test
 
-The project needs these tools on the PATH: ngspice, xschem, python3 with pytest, make, and `signoff`, the sign-off command of this machine, with the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing, builds from source and runs `make test`.
+The project needs these tools on the PATH: ngspice, xschem, Magic, python3 with pytest, make, and `signoff`, the sign-off command of this machine, with the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout is needed only for `make pictures`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing, builds from source and runs `make test`.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells |
+| layout/ | Magic Tcl layout scripts and the picture script |
 | spice/ | SPICE levels above the leaves |
 | benches/ | command benches (offset, noise, macro, crossings), the step pacer and segmented transient, and the power-down deck |
 | mismatch/ | draw.py, the seeded threshold shifts |

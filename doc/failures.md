@@ -133,3 +133,15 @@ The limiter costs charge from VDDA (attempt 3 took 1.84 against 1.63 pC in a sin
 ## 15 Two-read trial at slow, extracted
 
 CI's offset bench at slow stopped in the search after a stored 0: at the high end of the range (+102.4 mV) the first read, forced by -100 mV on INP alone, saw +2.4 mV with its common mode 50 mV below VCM, so at slow it did not decide within the high phase and the second read had no decision to measure. The force is now 0.25 V, split as +-125 mV on the two inputs, so the first read sees at least 148 mV with its common mode at VCM. Searched again at slow outside sign-off on the extracted cell, both second reads gave 0.1625 mV and decided within 100 ns.
+
+## 16 Macro operating point at slow, extracted
+
+In CI's run with the drawn cell and the 20-finger divider, the macro bench at slow stopped before its first time point: the transient's initial operating point did not converge ("Transient op failed", gmin and source stepping both failed, reported at a node of the bench's clock buffer). At t = 0 PD is high, so VDDA_SW, VCM and the 64 cells hang on leakage alone. The same deck without the mismatch alter lines found its operating point by source stepping, and with the 40-finger divider or with the schematic cell it converged directly (short transients of that deck, outside sign-off). Three attempts on the whole deck of segment 0, each run for its first 60 ns, all failed at the operating point:
+
+| Attempt | Option | Result |
+|---|---|---|
+| 1 | itl1=500, and itl1=500 gminsteps=50 srcsteps=50 | gmin and source stepping failed |
+| 2 | .nodeset of VDDA_SW and VCM at 0 V, and at 50 and 20 mV | gmin and source stepping failed |
+| 3 | itl1=2000 gminsteps=200 srcsteps=200, and gmin=1e-15 | gmin and source stepping failed |
+
+A shunt conductance would change the power-down currents, so none is added. The rows that the macro judges at slow (macro_signs, wake, judged_cells and stray_clocks) stand in signoff/pending until the macro bench finds its first point there, for example by starting segment 0 from a computed power-down state.
