@@ -30,7 +30,7 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-The figures below come from CI's run of `.ci/run` on a clean clone of commit 19aa992 plus the two-read fix (the run of 23 December 2026, whose sign-off of signoff/sanctum_key.toml stopped at the slow macro, doc/failures.md entry 16). Every bit cell in them is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10), with the extracted estimate beside it. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+The figures below come from CI's run of `.ci/run` on a clean clone of commit 478f866 (23 December 2026), whose sign-off of signoff/sanctum_key.toml failed on the macro at slow (doc/failures.md, entry 16). Every bit cell in them is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10), with the extracted estimate beside it. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
 
 | Figure | Limit | Cell | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -48,14 +48,14 @@ The figures below come from CI's run of `.ci/run` on a clean clone of commit 19a
 | Active current, both pins (uA) | at most 4, typ | extracted | 2.43 | not run | 5.59 |
 | CLKC pulses on cells not addressed | 0 (project) | extracted | 0 | not run | 0 |
 
-The offset searches resolve 0.0125 mV. At slow the macro bench does not reach its first time point, so its rows there are pending (doc/failures.md, entry 16). The drawn cells' own rows are judged by signoff/sk_bitcell.toml and signoff/sk_column.toml, which CI's run did not reach because the sign-off before them failed. The figures below are from `signoff run signoff/sk_bitcell.toml` on the committed design and from the column bench (extracted):
+The offset searches resolve 0.0125 mV. At slow the macro bench does not reach its first time point, so its rows there are pending (doc/failures.md, entry 16). The drawn cells' own rows are judged by signoff/sk_bitcell.toml and signoff/sk_column.toml, which CI's run did not reach because the sign-off before them failed. The figures below are from `signoff run signoff/sk_bitcell.toml` and `signoff run signoff/sk_column.toml` on the committed design, both SIGNOFF PASS (extracted):
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | Offset that the layout adds to the cell (mV) | within 1 (project) | 0.175 | 0.188 | 0.213 |
-| Offset that the column adds, cell 0 and cell 31 (mV) | within 1 (project) | 0.138 and 0.138 | | |
+| Offset that the column adds, cell 0 and cell 31 (mV) | within 1 (project) | 0.150 and 0.163 | 0.138 and 0.150 | 0.188 and 0.188 |
 
-The column figures are from `signoff sim signoff/sk_column.toml column_offset --corner typ`, made before the divider change of doc/failures.md entry 14, which CI's run replaces. doc/crossings.md holds the crossing runs, made at an earlier revision on the schematic cell.
+doc/crossings.md holds the crossing runs, made at an earlier revision on the schematic cell.
 
 ## 3 Layout
 
