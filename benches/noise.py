@@ -24,6 +24,7 @@ from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, corner_from_
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
+from offset import input_pieces  # noqa: E402
 
 READ_STEP = 1e-3
 START_HZ = 1e3
@@ -91,16 +92,6 @@ def probe_cell(netlist_text, cell="sk_bitcell", nodes=("n1", "n2")):
 # Runs
 # ----------------------------------------------------------------------------
 
-def input_devices(netlist):
-    """Names of the pieces of the INP device in a netlist of the cell."""
-    cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
-    pieces = cell_draw.match(netlist)
-    keys = [key for key in pieces if key.model == "sg13_lv_nmos" and key.gate == "inp"]
-    if len(keys) != 1:
-        raise BenchError("INP device not found by key")
-    return [piece.name for piece in pieces[keys[0]]]
-
-
 def decision_point(corner):
     sample = CLOCK_DELAY_NS + 300
     half = corner.vdd / 2
@@ -136,7 +127,7 @@ echo point $&tclk $&tdec $&vdec $&qv
 
 
 def noise_density(corner, common, bitcell):
-    pieces = input_devices(bitcell)
+    pieces = [name for name, _ in input_pieces(draw.CellDraw(SCHEMATIC, "sk_bitcell"), bitcell, ("inp",))]
     bias = "\n".join(["let gm = 0", "let id = 0"] + [
         f"let {name} = {name} + @n.xdut.{piece}.nsg13_lv_nmos[{vector}]"
         for piece in pieces for name, vector in (("gm", "gm"), ("id", "ids"))])

@@ -13,14 +13,13 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, HALF_PERIOD_NS, MAX_STEP_NS,
-                       corner_from_environment, run_paced, tagged, trial_circuit)
+from cellbench import (ROOT, PERIPHERY, SCHEMATIC, BenchError, CLOCK_DELAY_NS, HALF_PERIOD_NS,
+                       MAX_STEP_NS,                       corner_from_environment, run_paced, tagged, trial_circuit)
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
 
-SCHEMATIC = ROOT / "build" / "netlists" / "sk_bitcell.spice"
-DIVIDER = ROOT / "build" / "netlists" / "sk_divider.spice"
+DIVIDER = PERIPHERY["sk_divider"]
 DRAWS = [f"mc{number:02d}" for number in range(1, 41)]
 
 # Search grid
@@ -30,7 +29,6 @@ STEP = 0.0125e-3
 LOW_END = -102.39375e-3
 HIGH_END = 102.40625e-3
 BISECTIONS = 14
-# ngspice echoes vd to six digits, so a trial is matched to a tenth of a step.
 SAMPLE_NS = CLOCK_DELAY_NS + 400
 KNOWN_SHIFT = 10e-3
 KNOWN_TOLERANCE = 0.5e-3
@@ -132,6 +130,7 @@ def bisect(trials, low=LOW_END, high=HIGH_END, count=BISECTIONS):
     """Replay the ends and the bisection; return the offset and last decision time."""
     if len(trials) != count + 2:
         raise BenchError(f"{len(trials)} trials, expected {count + 2}")
+    # ngspice echoes vd to six digits, so a trial is matched to a tenth of a step.
     (vd_low, one_low, _), (vd_high, one_high, _) = trials[:2]
     if abs(vd_low - low) > STEP / 10 or abs(vd_high - high) > STEP / 10:
         raise BenchError("end trials not at the ends of the range")
