@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass
 
 from cellbench import (ROOT, PERIPHERY, SCHEMATIC, BenchError, CLOCK_DELAY_NS, HALF_PERIOD_NS,
-                       MAX_STEP_NS,                       corner_from_environment, run_paced, tagged, trial_circuit)
+                       MAX_STEP_NS, corner_from_environment, run_paced, tagged, trial_circuit)
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
