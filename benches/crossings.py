@@ -86,18 +86,24 @@ class Figure:
         return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
 
 
+DRAWN = "extracted cell, schematic periphery"
+
 FIGURES = (
     Figure("noise", "vn_in_mv", "Input-referred noise", "mV rms", 0.8, "specification", 3,
            origin="schematic, estimate from .noise"),
+    Figure("noise", "vn_in_extracted_mv", "Input-referred noise, extracted cell", "mV rms", digits=3,
+           origin="extracted, estimate from .noise"),
     Figure("noise", "window_ns", "Integration window at +1 mV", "ns", 500, "high phase", 1),
     Figure("noise", "decision_common_v", "Common mode of nodes 1 and 2 at the decision", "V", digits=3),
     Figure("noise", "gm_id", "Input pair gm/Id", "1/V", digits=1),
-    Figure("late", "late_shift_mv", "Threshold shift of the late cell (4 sigma)", "mV", digits=1),
-    Figure("late", "late_decision_ns", "Decision at +3 mV, pair 4 sigma slow", "ns", 450, "project", 1),
-    Figure("pd", "vdda_na", "Power-down current of VDDA", "nA", 50, "specification"),
-    Figure("pd", "vdd_na", "Power-down leakage of VDD", "nA"),
-    Figure("pd", "vdda_sw_mv", "VDDA_SW in power-down", "mV"),
-    Figure("pd", "bit_max", "Highest BIT in power-down", "uV", digits=2, scale=1e6),
+    Figure("late", "late_shift_mv", "Threshold shift of the late cell (4 sigma)", "mV", digits=1,
+           origin=DRAWN),
+    Figure("late", "late_decision_ns", "Decision at +3 mV, pair 4 sigma slow", "ns", 450, "project", 1,
+           origin=DRAWN),
+    Figure("pd", "vdda_na", "Power-down current of VDDA", "nA", 50, "specification", origin=DRAWN),
+    Figure("pd", "vdd_na", "Power-down leakage of VDD", "nA", origin=DRAWN),
+    Figure("pd", "vdda_sw_mv", "VDDA_SW in power-down", "mV", origin=DRAWN),
+    Figure("pd", "bit_max", "Highest BIT in power-down", "uV", digits=2, scale=1e6, origin=DRAWN),
 )
 
 LIMIT_TEXT = {
@@ -195,9 +201,9 @@ def startup(pdk_root, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def cell_netlist(title, schematics):
+def cell_netlist(title, paths):
     parts = [f"* {title}"]
-    for path in schematics:
+    for path in paths:
         if not path.is_file():
             raise BenchError(f"{path} is missing; run make netlists")
         parts.append(path.read_text())
@@ -248,7 +254,7 @@ def environment(crossing, folder):
 @dataclass
 class Setup:
     pdk_root: Path
-    schematics: dict
+    leaves: dict
     benches: dict
     includes: list = field(default_factory=list)
     options: str = ""
@@ -258,21 +264,33 @@ class Setup:
         return header(crossing, self.pdk_root, self.includes, self.options)
 
 
+def extracted(cell, root=ROOT):
+    """The extraction that the cell's own sign-off made, which must be newer than its layout."""
+    name = cell["name"]
+    path = root / "build" / "signoff" / name / "netlists" / f"{name}.spice"
+    layout = root / cell["layout"]
+    if not path.is_file() or not layout.is_file() or path.stat().st_mtime < layout.stat().st_mtime:
+        raise BenchError(f"no extraction of {name} newer than {cell['layout']}; "
+                         f"run make layout, then signoff run signoff/{name}.toml")
+    return path
+
+
 def read_setup(config=CONFIG, pdk_root=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
     data = tomllib.loads(config.read_text())
-    # A drawn leaf names its LVS netlist, which lacks the estimated wire loads,
-    # so every leaf is taken from the netlisting that keeps them.
-    schematics = {cell["name"]: ROOT / "build" / "netlists" / f"{cell['name']}.spice"
-                  for cell in data.get("cell", [])}
+    # An undrawn leaf is taken from the netlisting that keeps its estimated
+    # wire loads; a drawn leaf, as in sign-off, is taken extracted.
+    leaves = {cell["name"]: (extracted(cell) if "layout" in cell
+                             else ROOT / "build" / "netlists" / f"{cell['name']}.spice")
+              for cell in data.get("cell", [])}
     benches = {bench["name"]: bench for bench in data.get("bench", [])}
     if "noise" not in benches or "command" not in benches["noise"]:
         raise BenchError(f"{config} has no noise command bench")
     spice = data.get("spice", {})
     init = [f"osdi '{ROOT / path}'" for path in spice.get("osdi", [])] + [str(line) for line in spice.get("init", [])]
-    return Setup(Path(pdk_root), schematics, benches, spice.get("include", []), spice.get("options", ""), init)
+    return Setup(Path(pdk_root), leaves, benches, spice.get("include", []), spice.get("options", ""), init)
 
 
 # ----------------------------------------------------------------------------
@@ -319,7 +337,7 @@ def run_one(crossing, bench, setup, runs=RUNS):
             run.command = "ngspice -b pd.sp"
             folder.mkdir(parents=True)
             (folder / "header.spice").write_text(setup.header(crossing))
-            (folder / "cells.spice").write_text(cell_netlist("leaf cells", setup.schematics.values()))
+            (folder / "cells.spice").write_text(cell_netlist("leaf cells", setup.leaves.values()))
             deck = (f"sanctum-key power-down current at {crossing.name}\n"
                     f".include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n"
                     f"{deck_body(PD_DECK)}.end\n")
@@ -327,7 +345,7 @@ def run_one(crossing, bench, setup, runs=RUNS):
             text = run_ngspice(deck, folder, "pd", minutes)
         else:
             settings = setup.benches["offset" if bench == "late" else bench]
-            cells = [setup.schematics[name] for name in settings.get("cell", [])]
+            cells = [setup.leaves[name] for name in settings.get("cell", [])]
             run.command = LATE_COMMAND if bench == "late" else settings["command"]
             minutes = LATE_MINUTES if bench == "late" else settings.get("minutes", DECK_MINUTES)
             text = run_command(crossing, bench, run.command, cells, setup, folder, minutes)
@@ -465,7 +483,7 @@ def page(runs, command, source, noise_command):
 
 This page is written by benches/crossings.py (`make crossings`). Change the script or run it again rather than edit the page.
 
-The sign-off corners move process, supply and temperature together. The crossings below pull them apart within the ranges of the specification (1.08 to 1.32 V on either supply, 0 to 85 C), so that a block which only works while its supplies track, or while its passives follow its transistors, is seen. Each block's shortest bench is run once at each crossing, outside CI. Every figure on this page comes from the schematic netlists, made by `{command}` on {source}. The noise figure is an estimate from .noise at the decision point, not a periodic noise analysis.
+The sign-off corners move process, supply and temperature together. The crossings below pull them apart within the ranges of the specification (1.08 to 1.32 V on either supply, 0 to 85 C), so that a block which only works while its supplies track, or while its passives follow its transistors, is seen. Each block's shortest bench is run once at each crossing, outside CI. The bit cell is the extraction of its layout that its own sign-off made (build/signoff/sk_bitcell/netlists), as in sign-off, and the other leaves are their schematic netlists with estimated wire loads; the noise bench gives its schematic figure beside the extracted one, as in sign-off. The page was made by `{command}` on {source}. The noise figure is an estimate from .noise at the decision point, not a periodic noise analysis.
 
 ## 1 Crossings
 
@@ -477,7 +495,7 @@ With VDD absent only the power-down deck applies, because the clock reaches the 
 
 ## 2 Figures
 
-The figures of each crossing are listed below, all from the schematic. A limit marked project is the project's late_cell row, and the high phase is the 500 ns in which the addressed cell must decide. The specification states the power-down row at fast, 85 C and 1.32 V, and the same limit is held at every crossing here. The late cell's threshold shift is 4 sigma of the pair's mean threshold against the divider's replica, taken from the kit's mismatch coefficients, so it is the same at every crossing.
+The figures of each crossing are listed below, each with the netlist it comes from. A limit marked project is the project's late_cell row, and the high phase is the 500 ns in which the addressed cell must decide. The specification states the power-down row at fast, 85 C and 1.32 V, and the same limit is held at every crossing here. The late cell's threshold shift is 4 sigma of the pair's mean threshold against the divider's replica, taken from the kit's mismatch coefficients, so it is the same at every crossing.
 
 {table(("Figure", "Limit", "From", *names), figure_rows)}
 

@@ -45,6 +45,13 @@ POWER_UP = 0.06
 SEGMENT_CYCLES = 8
 QUIET_BEFORE_RISE = 0.1
 QUIET_STEP_NS = 50
+# Operating point at t = 0, with PD high: where Newton, gmin and source
+# stepping fail (slow, with 64 drawn cells: VDDA_SW and the cells hang on
+# leakage alone), ngspice finds it by a transient of its own, here a power-on
+# with the supplies ramped over 1 us and held 1 us more at 1 ns steps. Its
+# default, 100 ns steps over 10 us, stops on too small a step (doc/failures.md,
+# entry 16). Time-varying sources keep their t = 0 values meanwhile.
+FIRST_POINT = ["optran 1 1 1 1n 2u 1u"]
 
 
 # ----------------------------------------------------------------------------
@@ -197,7 +204,8 @@ def macro_transient(corner, schedule, alters, readback):
     keep += [f"v(xdut.clkc{cell})" for cell in range(CELLS)]
     keep += [f"v({cell_path(cell)}.{node})" for cell in range(CELLS) for node in ("n3", "n4")]
     return Transient(corner.folder, "macro", body, sources, macro_windows(schedule),
-                     evaluations(schedule), corner.vdd, alters, readback, keep[1:], QUIET_STEP_NS)
+                     evaluations(schedule), corner.vdd, alters, readback, keep[1:], QUIET_STEP_NS,
+                     FIRST_POINT)
 
 
 def evaluations(schedule):
@@ -354,6 +362,9 @@ def main():
     waves, logs, statistics = run_transient(run, segment_boundaries(schedule), schedule.stop * 1e-6)
     for text in logs:
         draw.check_readback(text, readback[1], readback[2])
+    if "Transient op started" in logs[0]:
+        notes.append("the operating point at t = 0 came from ngspice's power-on transient (optran), "
+                     "after Newton, gmin and source stepping failed")
     for note in notes + statistics.notes:
         print(f"note: {note}")
     table = []

@@ -138,6 +138,7 @@ class Transient:
     readback: list = field(default_factory=list)
     keep: list = field(default_factory=list)
     max_step_ns: float = MAX_STEP_NS
+    first_point: list = field(default_factory=list)   # control lines for the first segment's operating point
 
 
 def active_cells(cells, start, stop):
@@ -175,6 +176,7 @@ def segment_deck(run, start, stop, initial, refine):
         f".options {SOLVER_OPTIONS}",
         ".control",
         *run.alters,
+        *([] if initial else run.first_point),
         f"stop after {limit}",
         f"tran {run.max_step_ns * refine:g}n {(stop - start) * 1e9:.6f}n",
         "write segment.raw",

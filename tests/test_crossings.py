@@ -2,6 +2,7 @@
 # test_crossings.py -- set-up and judging of the crossing runs
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -137,6 +138,32 @@ def test_environment_is_read_by_the_benches(tmp_path):
 # Deck
 # ----------------------------------------------------------------------------
 
+def drawn_cell(root, extraction_age):
+    """A drawn leaf with its layout, and its extraction made extraction_age s after it (None: none)."""
+    layout = root / "build" / "layout" / "cell.gds"
+    layout.parent.mkdir(parents=True)
+    layout.write_text("layout")
+    if extraction_age is not None:
+        netlist = root / "build" / "signoff" / "cell" / "netlists" / "cell.spice"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text("* extracted")
+        stamp = layout.stat().st_mtime + extraction_age
+        os.utime(netlist, (stamp, stamp))
+    return {"name": "cell", "layout": "build/layout/cell.gds"}
+
+
+def test_drawn_leaf_is_taken_extracted(tmp_path):
+    cell = drawn_cell(tmp_path, 10)
+    assert crossings.extracted(cell, tmp_path) == tmp_path / "build/signoff/cell/netlists/cell.spice"
+
+
+@pytest.mark.parametrize("age", [None, -10])
+def test_missing_or_stale_extraction_fails(tmp_path, age):
+    cell = drawn_cell(tmp_path, age)
+    with pytest.raises(BenchError, match="no extraction of cell newer than"):
+        crossings.extracted(cell, tmp_path)
+
+
 def test_deck_body_drops_title_and_end(tmp_path):
     (tmp_path / "part.spice").write_text("* part\n")
     deck = tmp_path / "bench.sp"
@@ -156,8 +183,9 @@ def test_deck_with_a_missing_include_fails(tmp_path):
 # Figures
 # ----------------------------------------------------------------------------
 
-NOISE_OUTPUT = """note: noise is an estimate from .noise at the decision point, schematic
+NOISE_OUTPUT = """note: noise is an estimate from .noise at the decision point; vn_in_mv is the schematic's
 vn_in_mv = 0.3960
+vn_in_extracted_mv = 0.3100
 window_ns = 59.60
 decision_common_v = 0.4739
 gm_id = 29.01
@@ -166,7 +194,7 @@ gm_id = 29.01
 
 def test_figures_are_read():
     values = crossings.read_figures(NOISE_OUTPUT, crossings.figure_names("noise"))
-    assert values == {"vn_in_mv": 0.396, "window_ns": 59.6, "decision_common_v": 0.4739, "gm_id": 29.01}
+    assert values == {"vn_in_mv": 0.396, "vn_in_extracted_mv": 0.31, "window_ns": 59.6, "decision_common_v": 0.4739, "gm_id": 29.01}
 
 
 def test_ngspice_measures_are_read():
@@ -217,7 +245,7 @@ def stand_in_setup(kit, command):
 
 
 def test_bench_that_prints_no_figure_fails(kit, tmp_path):
-    setup = stand_in_setup(kit, "echo vn_in_mv = 0.4")
+    setup = stand_in_setup(kit, "echo vn_in_mv = 0.4; echo vn_in_extracted_mv = 0.3")
     run = crossings.run_one(TT_APART, "noise", setup, tmp_path / "runs")
     assert "printed no window_ns" in run.error
     assert (tmp_path / "runs" / "vdda_high" / "noise" / "header.spice").is_file()
