@@ -49,8 +49,7 @@ R2-1 to R2-4 come from the second review.
      - The divider's lower leg is a diode replica of the input device
        (20 fingers of its own W and L, 40 before the cell was drawn).
      - noise bench (gm_id, window_ns at every corner), offset bench
-       (t_eval_ns); the macro bench at slow, pending (doc/failures.md,
-       entry 16)
+       (t_eval_ns); the macro bench at slow (wake, macro_signs)
    * - DR-4
      - Stage-1 gain collapses at hot and high supply if stage 2 fires a
        PMOS threshold down, raising the latch's share of the offset and
@@ -179,9 +178,9 @@ R2-1 to R2-4 come from the second review.
      - offset bench row step_control (two draws against a fixed 0.1 ns
        step, at most 0.1 mV, every corner); the macro bench at every
        corner, which prints its Newton iterations, time points and
-       reruns (with the drawn cell it runs to its end at typ and fast,
-       and at slow its operating point does not converge,
-       doc/failures.md entry 16); CPU time in doc/cpu_time.md
+       reruns (with the drawn cell it runs to its end at every corner;
+       at slow its first operating point comes from ngspice's power-on
+       transient, doc/failures.md entry 16); CPU time in doc/cpu_time.md
    * - DR-15
      - No cell bench simulated a reset or a second read, so an
        incomplete reset or a latch that loads nodes 3 and 4 unequally in

@@ -75,6 +75,17 @@ def test_only_cells_inside_a_segment_are_paced():
     assert segments.active_cells(cells, 3e-6, 4e-6) == []
 
 
+def test_first_point_lines_go_to_the_first_segment_alone():
+    run = segments.Transient(Path("."), "test", "v1 a 0 1", [], [], [], 1.2, [],
+                             first_point=["optran 1 1 1 1n 2u 1u"])
+    first = segments.segment_deck(run, 0.0, 1e-6, {}, 1)
+    later = segments.segment_deck(run, 1e-6, 2e-6, {"b": 0.5}, 1)
+    assert first.count("optran 1 1 1 1n 2u 1u") == 1
+    assert first.index("optran") < first.index("\ntran ")
+    assert "optran" not in later
+    assert ".ic v(b)=0.5" in later
+
+
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------

@@ -55,7 +55,7 @@ The offset searches resolve 0.0125 mV. At slow the macro bench does not reach it
 | Offset that the layout adds to the cell (mV) | within 1 (project) | 0.175 | 0.188 | 0.213 |
 | Offset that the column adds, cell 0 and cell 31 (mV) | within 1 (project) | 0.150 and 0.163 | 0.138 and 0.150 | 0.188 and 0.188 |
 
-doc/crossings.md holds the crossing runs, made at an earlier revision on the schematic cell.
+doc/crossings.md holds the crossing runs (`make crossings` on commit 09ea56a, the bit cell extracted): no bench failed and no figure missed its limit; the late cell at slow and cold decides in 262.0 ns against 450 ns, and with VDD absent VDDA draws 5.00 nA against 50 nA.
 
 ## 3 Layout
 

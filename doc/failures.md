@@ -144,4 +144,8 @@ In CI's run with the drawn cell and the 20-finger divider, the macro bench at sl
 | 2 | .nodeset of VDDA_SW and VCM at 0 V, and at 50 and 20 mV | gmin and source stepping failed |
 | 3 | itl1=2000 gminsteps=200 srcsteps=200, and gmin=1e-15 | gmin and source stepping failed |
 
-A shunt conductance would change the power-down currents, so none is added. The rows that the macro judges at slow (macro_signs, wake, judged_cells and stray_clocks) stand in signoff/pending until the macro bench finds its first point there, for example by starting segment 0 from a computed power-down state.
+A shunt conductance would change the power-down currents, so none is added.
+
+Fix (fourth attempt, commit 09ea56a): ngspice's own last resort, a transient that finds the operating point (optran), had stopped on too small a step at its default of 100 ns steps over 10 us. The macro bench now sets it for the first segment to a power-on with 1 ns steps over 2 us, the supplies ramped over the first 1 us, while the time-varying sources (PD high, the clock low) keep their t = 0 values; a short deck showed that PWL sources stay at their t = 0 value during it. It only runs where Newton, gmin and source stepping have failed, so typ and fast start from the same operating point as before, and the bench prints a note when it was used. On the first 60 ns of the failing deck it found the point both with and without the ramp. `signoff sim signoff/sanctum_key.toml macro --corner slow` on commit 09ea56a then ran to its end: 0 wrong bits of 56 judged, wake-up 1.345 us, no stray clock pulse, transient 2800.6 s CPU, 124,720 Newton iterations, 29,188 time points (extracted cells). The macro rows at slow left signoff/pending.
+
+The state it starts from is the macro 2 us after a power-on with PD held, not the leakage-settled state, which nodes that hang on leakage alone reach over far longer; at slow the wake-up is measured from that state. The start state's voltages were not printed.
