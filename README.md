@@ -30,7 +30,7 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-The figures below come from CI's run of `.ci/run` on a clean clone of commit 478f866 (23 December 2026), whose sign-off of signoff/sanctum_key.toml failed on the macro at slow (doc/failures.md, entry 16). Every bit cell in them is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10), with the extracted estimate beside it. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+The figures below come from CI's run of `.ci/run` on a clean clone of commit dda7d27 (24 December 2026): SIGNOFF OPEN for signoff/sanctum_key.toml, where every failed item is on the pending list (the model, the averager and the flow, not built yet), and SIGNOFF PASS for signoff/sk_bitcell.toml and signoff/sk_column.toml. Every bit cell in them is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10), with the extracted estimate beside it. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
 
 | Figure | Limit | Cell | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -43,12 +43,12 @@ The figures below come from CI's run of `.ci/run` on a clean clone of commit 478
 | Input noise, estimate from .noise (mV rms) | at most 0.8 | schematic | 0.411 | 0.395 | 0.483 |
 | Input noise, estimate, not judged (mV rms) | none | extracted | 0.318 | 0.303 | 0.380 |
 | Power-down current, VDDA and VDD (nA) | the specification's, at fast | extracted | | | 4.97 and 12.74 |
-| Macro reads unequal to their cell's sign (bits) | 0 | extracted | 0 of 56 | not run | 0 of 57 |
-| Wake-up to the first valid bit (us) | at most 20, slow | extracted | 1.29 | not run | 0.27 |
-| Active current, both pins (uA) | at most 4, typ | extracted | 2.43 | not run | 5.59 |
-| CLKC pulses on cells not addressed | 0 (project) | extracted | 0 | not run | 0 |
+| Macro reads unequal to their cell's sign (bits) | 0 | extracted | 0 of 56 | 0 of 56 | 0 of 57 |
+| Wake-up to the first valid bit (us) | at most 20, slow | extracted | 1.29 | 1.35 | 0.27 |
+| Active current, both pins (uA) | at most 4, typ | extracted | 2.43 | 1.71 | 5.59 |
+| CLKC pulses on cells not addressed | 0 (project) | extracted | 0 | 0 | 0 |
 
-The offset searches resolve 0.0125 mV. At slow the macro bench does not reach its first time point, so its rows there are pending (doc/failures.md, entry 16). The drawn cells' own rows are judged by signoff/sk_bitcell.toml and signoff/sk_column.toml, which CI's run did not reach because the sign-off before them failed. The figures below are from `signoff run signoff/sk_bitcell.toml` and `signoff run signoff/sk_column.toml` on the committed design, both SIGNOFF PASS (extracted):
+The offset searches resolve 0.0125 mV. At slow the macro's first operating point comes from ngspice's power-on transient, because Newton, gmin and source stepping fail there (doc/failures.md, entry 16). The drawn cells' own rows are judged by signoff/sk_bitcell.toml and signoff/sk_column.toml; the figures below are from the same CI run (extracted):
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
