@@ -14,7 +14,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout pictures unit test signoff macro crossings clean
+.PHONY: all netlists layout pictures plots unit test signoff macro crossings clean
 
 all: netlists layout
 
@@ -63,11 +63,23 @@ build/layout/%.gds: layout/%.tcl
 unit: netlists layout
 	$(PYTHON) -m pytest -q tests
 
+# The configurations share no run folder, so they run side by side; each
+# log is printed whole once all have ended.
 signoff: netlists layout
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( date +%s > build/logs/$$name.start; \
+	      signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	      date +%s > build/logs/$$name.end ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	    echo "== $$config ran $$(( $$(cat build/logs/$$name.end) - $$(cat build/logs/$$name.start) )) s"; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
@@ -81,6 +93,12 @@ pictures: doc/sk_bitcell.png
 
 doc/sk_bitcell.png: build/layout/sk_bitcell.gds layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd size=800
+
+# Datasheet plots, outside CI, from the last sign-off run (matplotlib); the
+# wake-up trace reruns the macro's first segment at slow
+plots:
+	$(PYTHON) benches/wake_trace.py build/signoff/sanctum_key
+	$(PYTHON) doc/plot.py build/signoff/sanctum_key
 
 # Crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: netlists

@@ -58,8 +58,8 @@ R2-1 to R2-4 come from the second review.
      - Stage 2 has NMOS inputs gated by nodes 1 and 2, so the swing is
        VDD minus Vtn. Nodes 1 and 2 carry 1.2 x 1.2 um cap_cmim
        integration capacitors (about 2.3 fF) sized for noise at fast.
-     - noise bench at every corner. The drift budget is not yet covered;
-       the real-number model will measure it.
+     - noise bench at every corner; model bench (drift_mv at every
+       corner, row offset_drift at typ within the 1 mV rms budget)
    * - DR-5
      - CPU time of the plan's searches and macro transient far exceeds
        the CI aim.
@@ -67,14 +67,16 @@ R2-1 to R2-4 come from the second review.
      - Two classification trials a macro cell (plus the two range ends of
        R2-2), one ngspice session a search, the single-cell
        classification in one session, faults aimed at the noise bench.
-     - CPU times in doc/cpu_time.md. The macro bench is over its budget
-       and does not yet finish (signoff/pending).
+     - CPU times in doc/cpu_time.md. The macro bench runs to its end at
+       every corner but is over its 15-minute budget.
    * - DR-6
      - Forty draws leave the sigma rows to chance.
      - risk for offset_sigma, model_sigma
-     - Design sigma 15 mV from the pair alone. The model comparison will
-       use the same 40 draws.
-     - offset bench; model_sigma not yet built
+     - Design sigma 15 mV from the pair alone. The model is compared with
+       transistor searches of the same 40 named draws on the same
+       extracted netlist, and the population sigma is printed apart.
+     - offset bench; model bench at typ (sigma_error_pct, row
+       model_sigma; population_sigma_mv)
    * - DR-7
      - Signals cross VDD and VDDA unshifted, and the PD shifter can power
        up either way with VDD absent.
@@ -82,7 +84,7 @@ R2-1 to R2-4 come from the second review.
      - Gating and mux on VDDA_SW, CLK and ADDR shifted in, BIT shifted
        out and gated by PD. The header's PD shifter has a PMOS pull-up
        gated by VDD, so it settles to header off with VDD absent.
-     - pd deck at fast. The crossing runs are not yet made (signoff/pending).
+     - pd deck at fast; the crossing runs of doc/crossings.md
    * - DR-8
      - The wake figure may find no edge when the first decision equals
        the SR latch's power-up state.
@@ -118,7 +120,9 @@ R2-1 to R2-4 come from the second review.
      - The averager must AND the key with the new mask before ``done``
        at enrollment, and its bench must compare the raw key port after
        enrollment with the one in use.
-     - not yet covered: the averager is not built (signoff/pending)
+     - logic bench (every key compared with the reference, and the key
+       after enrollment with the key in use at each point; row
+       logic_bench); fault vote_at_seven
    * - R2-2
      - A cell too slow to decide reads its latch state at both
        classification trials and is judged, and its macro read is
@@ -207,6 +211,38 @@ R2-1 to R2-4 come from the second review.
        schematic, both searched without mismatch, within 1 mV at every
        corner); fault unmirrored_feed_plate, a TopMetal1 plate drawn by
        hand on one side, which passes DRC and LVS and must fail that row
+   * - DR-18
+     - A circuit slip moves the model and its searches alike, so
+       model_sigma cannot catch it, and intra_hd reruns the model bench
+       at every corner.
+     - high
+     - A binding project row at typ alone on the model's offset drift of
+       each cell against enrollment (at most 1 mV rms at the worst
+       point), and the model fault aims there.
+     - model bench, row offset_drift; fault short_replica, the divider's
+       diode replica drawn at 0.13 um instead of 0.45 um
+   * - DR-19
+     - The model bench and CI overrun their budgets when every device is
+       searched at every point.
+     - high
+     - A device's S is minus its mirror's and the clock and tail devices
+       have S near zero, both searched once at typ (mirror_asymmetry,
+       self_sensitivity). Every other device is searched at the
+       enrollment point and only those with abs(S) above 0.05 at the
+       other four. Windows about a predicted offset shorten each search,
+       with the full range where the window's ends fail. The
+       configurations run side by side.
+     - doc/cpu_time.md (model bench CPU at every corner, CI's phases)
+   * - DR-20
+     - The logic bench has no model parameters of its own, since benches
+       share no results.
+     - medium
+     - It reads a fixed parameter set in tests/cases/logic, labelled as
+       test input, with vote counts of 0, 7, 8 and 15 and a mask that
+       clears voted ones. Enrollment on CI's parameters stays in the
+       model bench.
+     - logic bench (count_0, count_7, count_8, count_15, masked_votes,
+       threshold_votes; each must be non-zero)
    * - DR-21
      - LVS refuses ideal capacitors, so drawing the cell would strip its
        estimated wire loads from the schematic figures.

@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl -- port delays from the built tree, then repair
+# ----------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(AVERAGER_SDC)
+set_propagated_clock [all_clocks]
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

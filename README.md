@@ -27,6 +27,8 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 | sk_column | spice/sk_column.spice | 64 bit cells (written by spice/gen_column.py) |
 | sk_gating | spice/sk_gating.spice | clock gating, decode and BIT multiplexer |
 | sanctum_key | spice/sanctum_key.spice | the macro |
+| sk_averager | rtl/sk_averager.sv | controller: 15 sweeps, majority vote, mask (SystemVerilog) |
+| sanctum_key_model | model/sanctum_key_model.sv | real-number model of the macro (SystemVerilog) |
 
 ## 2 Results
 
@@ -84,11 +86,15 @@ The crossing runs, each block's shortest bench at the corners that pull process,
 
     make crossings
 
+The datasheet's plots, from the last sign-off run in build/signoff (the wake-up trace reruns the macro's first segment at slow, about 12 minutes):
+
+    make plots
+
 The tests, as CI runs them (unit tests of the measurement code, then `signoff run` on every configuration in signoff/):
 
     make test
 
-The project needs these tools on the PATH: ngspice, xschem, Magic, python3 with pytest, make, and `signoff`, the sign-off command of this machine, with the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout is needed only for `make pictures`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing, builds from source and runs `make test`.
+The project needs these tools on the PATH: ngspice, xschem, Magic, Icarus Verilog (iverilog and vvp), OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, python3 with pytest, make, and `signoff`, the sign-off command of this machine, with the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout is needed only for `make pictures`, and matplotlib only for `make plots`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing, builds from source and runs `make test`.
 
 ## 5 Layout of the repository
 
@@ -97,8 +103,11 @@ The project needs these tools on the PATH: ngspice, xschem, Magic, python3 with 
 | cells/ | xschem leaf cells |
 | layout/ | Magic Tcl layout scripts and the picture script |
 | spice/ | SPICE levels above the leaves |
-| benches/ | command benches (offset, noise, macro, crossings), the step pacer and segmented transient, and the power-down deck |
+| benches/ | command benches (offset, noise, macro, model, logic, flow, crossings), the step pacer and segmented transient, the power-down deck and the Icarus testbenches |
+| rtl/ | sk_averager |
+| model/ | the real-number model of the macro |
+| flow/ | OpenROAD flow settings and constraints of sk_averager |
 | mismatch/ | draw.py, the seeded threshold shifts |
 | signoff/ | configuration, locked limits, pending rows |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design failures, CPU time |
+| doc/ | datasheet and its plots, design review, design failures, CPU time, crossings |

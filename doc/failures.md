@@ -149,3 +149,11 @@ A shunt conductance would change the power-down currents, so none is added.
 Fix (fourth attempt, commit 09ea56a): ngspice's own last resort, a transient that finds the operating point (optran), had stopped on too small a step at its default of 100 ns steps over 10 us. The macro bench now sets it for the first segment to a power-on with 1 ns steps over 2 us, the supplies ramped over the first 1 us, while the time-varying sources (PD high, the clock low) keep their t = 0 values; a short deck showed that PWL sources stay at their t = 0 value during it. It only runs where Newton, gmin and source stepping have failed, so typ and fast start from the same operating point as before, and the bench prints a note when it was used. On the first 60 ns of the failing deck it found the point both with and without the ramp. `signoff sim signoff/sanctum_key.toml macro --corner slow` on commit 09ea56a then ran to its end: 0 wrong bits of 56 judged, wake-up 1.345 us, no stray clock pulse, transient 2800.6 s CPU, 124,720 Newton iterations, 29,188 time points (extracted cells). The macro rows at slow left signoff/pending.
 
 The state it starts from is the macro 2 us after a power-on with PD held, not the leakage-settled state, which nodes that hang on leakage alone reach over far longer; at slow the wake-up is measured from that state. The start state's voltages were not printed.
+
+## 17 Offset drift over its budget at fast, low supply and hot
+
+The model bench at fast (`signoff sim signoff/sanctum_key.toml model --corner fast`, parameters searched on the extracted cell) gives an rms drift of each cell's offset against enrollment of 1.04 mV at 1.08 V and 85 C, against the plan's budget of 1 mV rms. At typ and slow the worst point gives 0.77 mV. The intra-Hamming distance at that point is 0.70 %, within the specification's 1 %.
+
+Cause: the drift is almost all the change of S of the stage-2 PMOS pair (Mg, Mh) and of the stage-2 input devices (Mc, Md) between the points. At fast S of Mg moves from -0.119 at enrollment to -0.171 at 1.08 V and 85 C, and S of Mc from 0.074 to 0.096, while the input pair stays at -1.00. The stage-1 gain that divides the latch's offset falls at low supply, where the swing to the regeneration point (VDD less an NMOS threshold) is smallest, and at high temperature, where the pair's gm/Id in weak inversion falls with kT/q. Mg and Mh are 0.3/0.13 um with a threshold sigma of 11.1 mV.
+
+Fix: none in this revision of the drawn cell. Four times the gate area of Mg and Mh would halve their sigma and bring the figure to about 0.75 mV. The budget miss stands in signoff/pending.
