@@ -32,30 +32,23 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-The figures below come from CI's run of `.ci/run` on a clean clone of commit dda7d27 (24 December 2026): SIGNOFF OPEN for signoff/sanctum_key.toml, where every failed item is on the pending list (the model, the averager and the flow, not built yet), and SIGNOFF PASS for signoff/sk_bitcell.toml and signoff/sk_column.toml. Every bit cell in them is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10), with the extracted estimate beside it. The limits are the specification's, and signoff/pending lists every row that is not yet met or built.
+CI's run of `.ci/run` on a clean clone of commit 5dc24ae (24 December 2026) ended in SIGNOFF PASS for every configuration in signoff/: signoff/sanctum_key.toml, signoff/sk_bitcell.toml and signoff/sk_column.toml, with all four planted faults caught. Every bit cell in it is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10). The main figures are given in the table below, and doc/datasheet.md, section 4, gives every row with its limit, source and figure at each corner.
 
-| Figure | Limit | Cell | typ | slow | fast |
+| Figure | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
 | Offset sigma, 40 draws (mV) | at least 10 | extracted | 14.80 | 14.83 | 14.90 |
-| Offset without mismatch (mV) | within 1.5 (stretch) | extracted | 0.175 | 0.188 | 0.213 |
-| Known-answer error, 10 mV shift (mV) | within 0.25 (project) | extracted | 0.000 | -0.013 | 0.000 |
-| Paced step against a fixed 0.1 ns step, two draws (mV) | within 0.1 (project) | extracted | 0.013 | 0.100 | 0.038 |
-| Offset after a stored 1 minus after a stored 0 (mV) | within 0.5 (project) | extracted | 0.013 | 0.000 | 0.000 |
-| Decision with the pair 4 sigma slow (ns) | at most 450 (project) | extracted | 93 | 262 | 36 |
 | Input noise, estimate from .noise (mV rms) | at most 0.8 | schematic | 0.411 | 0.395 | 0.483 |
-| Input noise, estimate, not judged (mV rms) | none | extracted | 0.318 | 0.303 | 0.380 |
-| Power-down current, VDDA and VDD (nA) | the specification's, at fast | extracted | | | 4.97 and 12.74 |
 | Macro reads unequal to their cell's sign (bits) | 0 | extracted | 0 of 56 | 0 of 56 | 0 of 57 |
 | Wake-up to the first valid bit (us) | at most 20, slow | extracted | 1.29 | 1.35 | 0.27 |
 | Active current, both pins (uA) | at most 4, typ | extracted | 2.43 | 1.71 | 5.59 |
-| CLKC pulses on cells not addressed | 0 (project) | extracted | 0 | 0 | 0 |
+| Power-down current, VDDA (nA) | at most 50, fast | extracted | | | 4.97 |
+| Masked key intra-Hamming distance (%) | at most 1 | model | 0.40 | 0.41 | 0.70 |
+| Stable bits (%) | at least 80 (stretch) | model | 96.17 | 96.18 | 96.17 |
+| Model offset sigma against transistor searches (%) | at most 25, typ | model | 0.08 | | |
+| Averager testbench failures, unknown outputs after reset | 0 and 0 | RTL | 0 and 0 | | |
+| Setup and hold slack of the routed averager (ns) | at least 0 | routed | 247.26 and 0.081 | | |
 
-The offset searches resolve 0.0125 mV. At slow the macro's first operating point comes from ngspice's power-on transient, because Newton, gmin and source stepping fail there (doc/failures.md, entry 16). The drawn cells' own rows are judged by signoff/sk_bitcell.toml and signoff/sk_column.toml; the figures below are from the same CI run (extracted):
-
-| Figure | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| Offset that the layout adds to the cell (mV) | within 1 (project) | 0.175 | 0.188 | 0.213 |
-| Offset that the column adds, cell 0 and cell 31 (mV) | within 1 (project) | 0.150 and 0.163 | 0.138 and 0.150 | 0.188 and 0.188 |
+signoff/pending holds two items that no row judges: CI's time, 89 minutes against its aim of 30 (doc/cpu_time.md), and the offset drift at fast, 1.08 V and 85 C, 1.04 mV rms in the model against the plan's budget of 1 mV (doc/failures.md, entry 17).
 
 doc/crossings.md holds the crossing runs (`make crossings` on commit 09ea56a, the bit cell extracted): no bench failed and no figure missed its limit; the late cell at slow and cold decides in 262.0 ns against 450 ns, and with VDD absent VDDA draws 5.00 nA against 50 nA.
 

@@ -152,7 +152,7 @@ The state it starts from is the macro 2 us after a power-on with PD held, not th
 
 ## 17 Offset drift over its budget at fast, low supply and hot
 
-The model bench at fast (`signoff sim signoff/sanctum_key.toml model --corner fast`, parameters searched on the extracted cell) gives an rms drift of each cell's offset against enrollment of 1.04 mV at 1.08 V and 85 C, against the plan's budget of 1 mV rms. At typ and slow the worst point gives 0.77 mV. The intra-Hamming distance at that point is 0.70 %, within the specification's 1 %.
+The model bench at fast in CI's run on commit 5dc24ae (parameters searched on the extracted cell) gives an rms drift of each cell's offset against enrollment of 1.04 mV at 1.08 V and 85 C, against the plan's budget of 1 mV rms. At typ and slow the worst point gives 0.77 mV. The intra-Hamming distance at that point is 0.70 %, within the specification's 1 %.
 
 Cause: the drift is almost all the change of S of the stage-2 PMOS pair (Mg, Mh) and of the stage-2 input devices (Mc, Md) between the points. At fast S of Mg moves from -0.119 at enrollment to -0.171 at 1.08 V and 85 C, and S of Mc from 0.074 to 0.096, while the input pair stays at -1.00. The stage-1 gain that divides the latch's offset falls at low supply, where the swing to the regeneration point (VDD less an NMOS threshold) is smallest, and at high temperature, where the pair's gm/Id in weak inversion falls with kT/q. Mg and Mh are 0.3/0.13 um with a threshold sigma of 11.1 mV.
 
