@@ -25,7 +25,7 @@ from pathlib import Path
 
 from cellbench import (ROOT, SCHEMATIC, BenchError, corner_from_environment, run_paced, tagged,
                        trial_circuit, with_bitcell)
-from offset import DRAWS, LOW_END, HIGH_END, SAMPLE_NS, bisection, bisect, read_trials, trial_lines
+from offset import DRAWS, LOW_END, HIGH_END, bisect, read_trials, search_control
 import noise
 
 sys.path.insert(0, str(ROOT / "mismatch"))
@@ -128,9 +128,7 @@ def window(center, half):
 
 
 def run_window(corner, name, alters, readback, low, high, count):
-    trial = trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS)
-    control = "\n".join([".control", "set numdgt=12", *alters, bisection(trial, corner.vdd, low, high, count),
-                         *(readback[0] if readback else []), ".endc", ".end", ""])
+    control = search_control(corner, alters, readback[0] if readback else [], low=low, high=high, count=count)
 
     def deck(refine):
         return trial_circuit(corner, f"model search {name}", refine=refine) + control

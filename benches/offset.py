@@ -90,10 +90,11 @@ while k < {count}
 end"""
 
 
-def search_control(corner, alters, readback, read=1, step_ns=MAX_STEP_NS):
+def search_control(corner, alters, readback, read=1, step_ns=MAX_STEP_NS,
+                   low=LOW_END, high=HIGH_END, count=BISECTIONS):
     sample = SAMPLE_NS + (read - 1) * 2 * HALF_PERIOD_NS
     trial = trial_lines(corner, "vm", sample, sample, read, step_ns)
-    return "\n".join([".control", "set numdgt=12", *alters, bisection(trial, corner.vdd),
+    return "\n".join([".control", "set numdgt=12", *alters, bisection(trial, corner.vdd, low, high, count),
                        *readback, ".endc", ".end", ""])
 
 
