@@ -293,6 +293,21 @@ class Result:
     vdd_current: float
 
 
+def settled_edge(edges, vcm, rail, final_vcm, vdd, first_read):
+    """First edge from which VCM (vcm(edge)) stays within its tolerance of
+    final_vcm and VDDA_SW (rail(edge)) within its own of vdd."""
+    settled = None
+    for edge in edges:
+        good = abs(vcm(edge) - final_vcm) < VCM_TOLERANCE and abs(rail(edge) - vdd) < SUPPLY_TOLERANCE * vdd
+        if good and settled is None:
+            settled = edge
+        elif not good:
+            settled = None
+    if settled is None or settled > first_read:
+        raise BenchError("VDDA_SW and VCM had not settled by the first scheduled read")
+    return settled
+
+
 def judge(at, schedule, signs, vdd, vdd_logic, table=None):
     reads = wrong = judged = stray = 0
     for number in range(CELLS):
@@ -323,16 +338,8 @@ def judge(at, schedule, signs, vdd, vdd_logic, table=None):
     # Wake: first rising edge after VDDA_SW and VCM have settled for good
     edges = range(1, len(schedule.rises))
     final_vcm = sum(required(at, f"vcm{edge}") for edge in edges[-10:]) / 10
-    settled = None
-    for edge in edges:
-        good = (abs(required(at, f"vcm{edge}") - final_vcm) < VCM_TOLERANCE
-                and abs(required(at, f"rail{edge}") - vdd) < SUPPLY_TOLERANCE * vdd)
-        if good and settled is None:
-            settled = edge
-        elif not good:
-            settled = None
-    if settled is None or settled > schedule.first_read:
-        raise BenchError("VDDA_SW and VCM had not settled by the first scheduled read")
+    settled = settled_edge(edges, lambda edge: required(at, f"vcm{edge}"),
+                           lambda edge: required(at, f"rail{edge}"), final_vcm, vdd, schedule.first_read)
     decided = required(at, f"wake{settled}")
     if decided > schedule.fall(settled) * 1e-6:
         raise BenchError("the first read after wake-up did not decide before CLK fell")

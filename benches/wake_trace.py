@@ -66,16 +66,7 @@ def wake_marks(waves, schedule, stop, vdd, vdd_logic):
     vcm = {edge: value_at(time, waves["v(xdut.vcm)"], (schedule.rises[edge] - before) * 1e-6) for edge in edges}
     rail = {edge: value_at(time, waves["v(xdut.vdda_sw)"], (schedule.rises[edge] - before) * 1e-6) for edge in edges}
 
-    settled = None
-    for edge in edges:
-        good = (abs(vcm[edge] - vcm[edges[-1]]) < macro.VCM_TOLERANCE
-                and abs(rail[edge] - vdd) < macro.SUPPLY_TOLERANCE * vdd)
-        if good and settled is None:
-            settled = edge
-        elif not good:
-            settled = None
-    if settled is None or settled > schedule.first_read:
-        raise BenchError("VDDA_SW and VCM had not settled by the first scheduled read")
+    settled = macro.settled_edge(edges, vcm.__getitem__, rail.__getitem__, vcm[edges[-1]], vdd, schedule.first_read)
 
     decision = waves[f"v({first}.n3)"] + waves[f"v({first}.n4)"]
     decided = crossing(time, decision, vdd / 2, schedule.rises[settled] * 1e-6)
