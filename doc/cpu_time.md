@@ -26,7 +26,7 @@ The model bench keeps to its budget at slow and fast through the cell's symmetry
 
 ## 2 CI
 
-CI's run on commit 5dc24ae took 89 minutes (05:08:07 to 06:37:29) from the start of `.ci/run` to its last line, against the specification's aim of 30 minutes. Its phases are given in the table below. The three configurations run side by side, and within signoff/sanctum_key.toml the benches run first, at their corners side by side, and the planted faults after them.
+CI's run on commit 5dc24ae took 89 minutes (05:08:07 to 06:37:29) from the start of `.ci/run` to its last line, against the specification's aim of 30 minutes. Its phases are given in the table below. CI's run on commit a4eebe4, whose decks are those of 5dc24ae, took 88.5 minutes (06:47:29 to 08:15:59) with the same figures and the same Newton iterations of the macro at every corner, and ended in SIGNOFF PASS for every configuration. The three configurations run side by side, and within signoff/sanctum_key.toml the benches run first, at their corners side by side, and the planted faults after them.
 
 | Phase | Start | End | Wall time |
 |---|---|---|---|

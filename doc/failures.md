@@ -157,3 +157,11 @@ The model bench at fast in CI's run on commit 5dc24ae (parameters searched on th
 Cause: the drift is almost all the change of S of the stage-2 PMOS pair (Mg, Mh) and of the stage-2 input devices (Mc, Md) between the points. At fast S of Mg moves from -0.119 at enrollment to -0.171 at 1.08 V and 85 C, and S of Mc from 0.074 to 0.096, while the input pair stays at -1.00. The stage-1 gain that divides the latch's offset falls at low supply, where the swing to the regeneration point (VDD less an NMOS threshold) is smallest, and at high temperature, where the pair's gm/Id in weak inversion falls with kT/q. Mg and Mh are 0.3/0.13 um with a threshold sigma of 11.1 mV.
 
 Fix: none in this revision of the drawn cell. Four times the gate area of Mg and Mh would halve their sigma and bring the figure to about 0.75 mV. The budget miss stands in signoff/pending.
+
+## 18 CI over its 30-minute aim
+
+CI's run of `.ci/run` on a clean clone of commit 5dc24ae took 89 minutes against the specification's aim of 30 (doc/cpu_time.md, section 2).
+
+Cause: the benches add to about 6 hours of one thread, so the 8 cores of this machine need at least 45 minutes even with perfect sharing. The macro bench at slow, whose 9 segments follow one another, took 75 minutes of wall time by itself (3990.4 s transient CPU, 124,716 Newton iterations), and the model bench and the planted faults run after it or beside it.
+
+Attempts: the macro's edge step of 0.15 ns in place of 0.1 ns (kept, 11,426 to 10,421 Newton iterations on one segment of eight cycles at typ) and a decision window keyed to nodes 3 and 4 (dropped, 12,358); the model bench cut by the cell's symmetry and narrow search windows; the three configurations run side by side. Fix: none within the present benches. The aim stands in signoff/pending as ci_time.
