@@ -41,17 +41,21 @@ xbuf_bit  bit_load  bit  vbench 0 sg13g2_buf_1
 *------------------------------------------------------------------------------
 * Transient and measures
 *------------------------------------------------------------------------------
-* The rail is already down at the operating point. The run settles the latches,
-* then six clock periods are averaged. No .control block: batch mode runs the
-* transient once and prints each measure as name = value.
-.options method=gear reltol=1e-4
+* The rail is already down at the operating point. The first clock period
+* settles the latches and the second is averaged; every period of an 8 us run
+* gave the same means to five digits. Steps may grow to 1 us between the clock
+* edges, while reltol stays at 1e-4 because it sets the steps through each edge
+* and so the charge that VDD delivers there (1e-3 raised vdd_na by 43 %).
+* No .control block: batch mode runs the transient once and prints each
+* measure as name = value.
+.options method=gear reltol=1e-4 klu
 .save i(vvdda) i(vvdd) v(xdut.vdda_sw) v(bit)
-.tran 50n 8u
+.tran 50n 3u 0 1u
 
-.meas tran vdda_avg    avg i(vvdda)          from=2u to=8u
-.meas tran vdd_avg     avg i(vvdd)           from=2u to=8u
-.meas tran vdda_sw     find v(xdut.vdda_sw)  at=7.9u
-.meas tran bit_max     max v(bit)            from=2u to=8u
+.meas tran vdda_avg    avg i(vvdda)          from=2u to=3u
+.meas tran vdd_avg     avg i(vvdd)           from=2u to=3u
+.meas tran vdda_sw     find v(xdut.vdda_sw)  at=2.9u
+.meas tran bit_max     max v(bit)            from=2u to=3u
 .meas tran vdda_na     param='-vdda_avg*1e9'
 .meas tran vdd_na      param='-vdd_avg*1e9'
 .meas tran vdda_sw_mv  param='vdda_sw*1e3'
