@@ -2,6 +2,10 @@
 # test_flow.py -- flow report readers
 # ----------------------------------------------------------------------------
 
+import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +13,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
+SDC = ROOT / "flow" / "sk_averager" / "sk_averager.sdc"
+FAST_LIBERTY = Path("platforms") / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import flow  # noqa: E402
@@ -126,3 +132,51 @@ def test_failing_make_fails(tmp_path):
     with pytest.raises(flow.FlowError, match=r"make exited 2(.|\n)*stage failed"):
         flow.run_flow(tmp_path, {"FLOW_HOME": str(fake)})
     assert "stage failed" in (tmp_path / "flow.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# BIT constraint
+# ----------------------------------------------------------------------------
+
+PATH_ROW = re.compile(r"\s*(-?[\d.]+)\s+(-?[\d.]+)\s+(?:[v^]\s+)?"
+                      r"(clock \S+ \((?:rise|fall) edge\)|input external delay)\s*$")
+
+
+def bit_in_check(check, folder):
+    """Launch edge, external delay and capture edge of bit_in's worst path, ideal clock."""
+    flow_home = os.environ.get("FLOW_HOME")
+    sta = shutil.which("sta")
+    if not flow_home or sta is None:
+        pytest.fail("the BIT constraint needs OpenSTA (sta) and FLOW_HOME")
+    script = folder / f"{check}.tcl"
+    script.write_text(f"""read_liberty {Path(flow_home) / FAST_LIBERTY}
+read_verilog {CASES / "bit_path.v"}
+link_design sk_averager
+read_sdc {SDC}
+report_checks -from [get_ports bit_in] -path_delay {check} -format full_clock_expanded
+""")
+    result = subprocess.run([sta, "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [PATH_ROW.match(line) for line in result.stdout.splitlines()]
+    rows = [(row.group(3), float(row.group(1)), float(row.group(2))) for row in rows if row]
+    assert len(rows) == 3, result.stdout
+    return rows
+
+
+def test_bit_in_setup_counts_from_the_falling_edge(tmp_path):
+    # ADDR leaves at 500 ns, the cell decides by 450 ns after the rising edge
+    # at 1000 ns, and BIT is captured at the next falling edge.
+    launch, delay, capture = bit_in_check("max", tmp_path)
+    assert launch == ("clock clk (fall edge)", 500.0, 500.0)
+    assert delay[0] == "input external delay" and delay[1] == pytest.approx(952.74)
+    assert capture[0] == "clock clk' (rise edge)" and capture[2] == 1500.0
+
+
+def test_bit_in_hold_is_checked_at_the_same_falling_edge(tmp_path):
+    # Before the tree is built ADDR leaves at the ideal edge, so BIT may change
+    # 0.60 ns after the edge that captures it.
+    launch, delay, capture = bit_in_check("min", tmp_path)
+    assert launch == ("clock clk (fall edge)", 500.0, 500.0)
+    assert delay[0] == "input external delay" and delay[1] == pytest.approx(0.60)
+    assert capture[0] == "clock clk' (rise edge)" and capture[2] == 500.0

@@ -60,19 +60,40 @@ set_output_delay -clock clk -clock_fall -max [expr {$budget - $early}] $processo
 set_output_delay -clock clk -clock_fall -min [expr {-$late}]          $processor_outputs
 
 # ----------------------------------------------------------------------------
+# Macro delays (ns)
+# ----------------------------------------------------------------------------
+# The late_cell row bounds the addressed cell's decision after its clock edge
+# at slow. Until the macro bench prints its own delays at each corner, both
+# paths through sk_gating take design review R3-3's ADDR to BIT, measured on
+# sk_gating alone: ADDR0 at slow for the path from the decision to the BIT pin,
+# and ADDR5 at fast for the earliest change of BIT after a new address.
+
+set macro_decision_max     450.00
+set macro_decision_to_bit    2.74
+set macro_addr_to_bit_min    0.60
+
+# ----------------------------------------------------------------------------
 # Macro ports
 # ----------------------------------------------------------------------------
 # The macro is clocked from the clk pin, not through this tree, so its ports
-# count from the ideal edge. The addressed cell decides in the high phase and
-# BIT is valid at most 250 ns after the rising edge at slow, then held until
-# the next one. ADDR and PD leave on the falling edge and must settle before
-# the rising edge, with a fifth of the period left for the macro's level
-# shifters and clock gates.
+# count from the ideal edge. ADDR and PD leave on the falling edge and must
+# settle before the rising edge, with a fifth of the period left for the
+# macro's level shifters and clock gates.
 
-set macro_inputs  [get_ports bit_in]
 set macro_outputs [get_ports {addr[*] pd}]
 
-set_input_delay  -clock clk -max 250 $macro_inputs
-set_input_delay  -clock clk -min 0   $macro_inputs
 set_output_delay -clock clk -max $budget $macro_outputs
 set_output_delay -clock clk -min 0       $macro_outputs
+
+# BIT is captured on the falling edge at which ADDR moves, so both of its
+# delays count from that edge. It is valid from the addressed cell's decision
+# in the high phase before the edge, and it may change as soon as the new
+# ADDR has left this tree and crossed the macro's multiplexer. ADDR is taken
+# to leave at the tree's mean arrival, without the register's clock-to-output
+# delay, which can only hold BIT longer.
+
+set bit_valid  [expr {$clk_period / 2.0 + $macro_decision_max + $macro_decision_to_bit}]
+set bit_change [expr {$early + $macro_addr_to_bit_min}]
+
+set_input_delay -clock clk -clock_fall -max $bit_valid  [get_ports bit_in]
+set_input_delay -clock clk -clock_fall -min $bit_change [get_ports bit_in]
