@@ -34,6 +34,12 @@ export HOLD_SLACK_MARGIN      = 0.1
 export CORE_UTILIZATION       = 40
 export PLACE_DENSITY          = 0.60
 
+# Padding keeps Metal2 free for pin access. Without it the detailed router's
+# first pass leaves over a thousand shorts and spacing errors, most of them on
+# Metal2, and clearing them takes most of the flow's time.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # The platform's tracks are off the cells' grid (0.48 by 0.42 um).
 export MAKE_TRACKS            = $(AVERAGER_DIR)/make_tracks.tcl
 
