@@ -164,19 +164,35 @@ report_checks -from [get_ports bit_in] -path_delay {check} -format full_clock_ex
     return rows
 
 
+def macro_delays():
+    """The SDC's named macro delays (ns), each set once."""
+    values = {}
+    for name in ("macro_decision_max", "macro_decision_to_bit", "macro_addr_to_bit_min"):
+        found = re.findall(rf"^set\s+{name}\s+([\d.]+)\s*$", SDC.read_text(), re.M)
+        assert len(found) == 1, f"{name} is set {len(found)} times"
+        values[name] = float(found[0])
+        assert values[name] > 0
+    return values
+
+
 def test_bit_in_setup_counts_from_the_falling_edge(tmp_path):
-    # ADDR leaves at 500 ns, the cell decides by 450 ns after the rising edge
-    # at 1000 ns, and BIT is captured at the next falling edge.
+    # ADDR leaves at 500 ns, the cell is clocked at 1000 ns and decides within
+    # the late-cell bound, and BIT is captured at the next falling edge.
+    delays = macro_delays()
     launch, delay, capture = bit_in_check("max", tmp_path)
     assert launch == ("clock clk (fall edge)", 500.0, 500.0)
-    assert delay[0] == "input external delay" and delay[1] == pytest.approx(952.74)
+    assert delay[0] == "input external delay"
+    assert delay[1] == pytest.approx(500 + delays["macro_decision_max"] + delays["macro_decision_to_bit"],
+                                     abs=0.01)
     assert capture[0] == "clock clk' (rise edge)" and capture[2] == 1500.0
 
 
 def test_bit_in_hold_is_checked_at_the_same_falling_edge(tmp_path):
     # Before the tree is built ADDR leaves at the ideal edge, so BIT may change
-    # 0.60 ns after the edge that captures it.
+    # as early as the macro's ADDR to BIT after the edge that captures it.
+    delays = macro_delays()
     launch, delay, capture = bit_in_check("min", tmp_path)
     assert launch == ("clock clk (fall edge)", 500.0, 500.0)
-    assert delay[0] == "input external delay" and delay[1] == pytest.approx(0.60)
+    assert delay[0] == "input external delay"
+    assert delay[1] == pytest.approx(delays["macro_addr_to_bit_min"], abs=0.01)
     assert capture[0] == "clock clk' (rise edge)" and capture[2] == 500.0
