@@ -89,8 +89,8 @@ set_output_delay -clock clk -min 0       $macro_outputs
 # delays count from that edge. It is valid from the addressed cell's decision
 # in the high phase before the edge, and it may change as soon as the new
 # ADDR has left this tree and crossed the macro's multiplexer. ADDR is taken
-# to leave at the tree's mean arrival, without the register's clock-to-output
-# delay, which can only hold BIT longer.
+# to leave at the tree's mean arrival at the faster corner, without the
+# register's clock-to-output delay, which can only hold BIT longer.
 
 set bit_valid  [expr {$clk_period / 2.0 + $macro_decision_max + $macro_decision_to_bit}]
 set bit_change [expr {$early + $macro_addr_to_bit_min}]
