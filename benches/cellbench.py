@@ -145,6 +145,26 @@ DECIDED_FRACTION = 0.9
 
 SOLVER_OPTIONS = "method=trap klu"
 
+# Searches
+# The trial's operating point always falls back to dynamic gmin stepping,
+# which starts again from zero, so the searches skip the direct Newton
+# attempt (noopiter) and find the same point 100 iterations sooner. At slow
+# the searches halve the edge step while the cell's own clock rises: with
+# 0.075 ns the paced offsets of mc01 and mc02 sat 0.0375 and 0.05 mV off
+# searches with every paced step halved.
+SEARCH_OPTIONS = SOLVER_OPTIONS + " noopiter"
+SEARCH_CELL_EDGE_STEP_NS = {"slow": EDGE_STEP_NS / 2}
+
+
+@dataclass(frozen=True)
+class Pacing:
+    cell_edge_step_ns: float = None
+    options: str = SOLVER_OPTIONS
+
+
+def search_pacing(corner):
+    return Pacing(SEARCH_CELL_EDGE_STEP_NS.get(corner.name), SEARCH_OPTIONS)
+
 
 def edge_windows(corners_ns, tail_ns=EDGE_TAIL_NS):
     """(start, end) windows in ns around source corners."""
@@ -198,17 +218,22 @@ def logistic(value, level, width, rising=True):
     return f"(1/(1+exp({sign}(({value})-{level:.4f})/{width})))"
 
 
-def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
+def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0, fine_ns=(), fine_step_ns=EDGE_STEP_NS):
     """Netlist lines of the step pacer.
 
     windows_ns are (start, end) edge windows in absolute ns, cells the
     (instance path, clock node) of each cell whose nodes 1 to 4 open the
-    cell windows. refine < 1 shortens every step in proportion.
+    cell windows. fine_ns are edge windows paced at fine_step_ns as well.
+    refine < 1 shortens every step in proportion.
     """
     lines = ["* time-step pacer, bench only"]
     lines += pwl_envelope("pace_env", windows_ns, start_ns)
     lines.append(sine_pacer("bpace_edge", "pace_edge", EDGE_STEP_NS, "v(pace_env)", refine))
     lines += pacer_node("pace_edge", EDGE_STEP_NS, refine)
+    if fine_ns:
+        lines += pwl_envelope("pace_fine_env", fine_ns, start_ns)
+        lines.append(sine_pacer("bpace_fine", "pace_fine", fine_step_ns, "v(pace_fine_env)", refine))
+        lines += pacer_node("pace_fine", fine_step_ns, refine)
     for window, signal, bottom, top, step in CELL_WINDOWS:
         if signal != "clock":
             bottom, top = (vdd + level if level < 0 else level for level in (bottom, top))
@@ -231,7 +256,7 @@ def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
     return "\n".join(lines)
 
 
-def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0, half_ns=HALF_PERIOD_NS):
+def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0, half_ns=HALF_PERIOD_NS, pacing=Pacing()):
     """The cell as the macro clocks and loads it, for one read or two.
 
     force, when not zero, is added to the input difference for the first
@@ -251,7 +276,10 @@ def trial_circuit(corner, title, force=0.0, paced=True, refine=1.0, half_ns=HALF
                   f"vn     firstn inn dc 0\n"
                   f"vforcen vcm firstn {half}")
         edges += [edge + offset for edge in edges for offset in (half_ns, period)]
-    step_control = pacer(edge_windows(edges), [("xdut", "clkc")], corner.vdd, refine=refine) if paced else ""
+    rising = sorted(edge for edge in edges if (edge - CLOCK_DELAY_NS - EDGE_NS) % period == 0)
+    fine = edge_windows(rising) if pacing.cell_edge_step_ns else ()
+    step_control = pacer(edge_windows(edges), [("xdut", "clkc")], corner.vdd, refine=refine, fine_ns=fine,
+                         fine_step_ns=pacing.cell_edge_step_ns or EDGE_STEP_NS) if paced else ""
     return f"""* {title}
 .include {corner.header}
 .include {corner.netlist}
@@ -280,7 +308,7 @@ xload  bit q 0 0 0 0 0 vdda 0 sg13g2_mux4_1
 {step_control}
 
 .ic v(q)=0 v(qb)={corner.vdd}
-.options {SOLVER_OPTIONS}
+.options {pacing.options}
 """
 
 
