@@ -15,11 +15,10 @@ import dataclasses
 import math
 import sys
 
-from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, MAX_STEP_NS,
-                       corner_from_environment, defines, edge_windows, pacer, run_paced, tagged,
-                       trial_circuit, with_bitcell)
+from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, EDGE_STEP_NS, corner_from_environment,
+                       defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell)
 import offset
-from offset import NOTES, SAMPLE_NS, bisect, read_trials, run_search
+from offset import NEAR_REACH, NOTES, Probes, Slope, Window, count, print_counts, read_search, run_search
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
@@ -39,6 +38,7 @@ BISECTIONS = round(math.log2(SPAN / offset.STEP))
 CENTRE = (offset.LOW_END + offset.HIGH_END) / 2
 LOW_END = CENTRE - offset.STEP * 2 ** (BISECTIONS - 1)
 HIGH_END = CENTRE + offset.STEP * 2 ** (BISECTIONS - 1)
+FULL = Window(LOW_END, HIGH_END, BISECTIONS)
 
 # The isolated cell is searched on its input as well. The two methods must
 # agree to within 0.05 mV, which leaves room for the common-mode step of s/2
@@ -94,14 +94,6 @@ def flat_probes(text, path):
 # Trial circuits
 # ----------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Probes:
-    clock: str
-    q: str
-    n3: str
-    n4: str
-
-
 def replaced(text, old, new):
     """text with the one occurrence of old replaced by new."""
     if text.count(old) != 1:
@@ -111,12 +103,15 @@ def replaced(text, old, new):
 
 def step_control(corner, path, refine):
     edges = [CLOCK_DELAY_NS, CLOCK_DELAY_NS + EDGE_NS]
-    return pacer(edge_windows(edges), [(path, "clkc")], corner.vdd, refine=refine)
+    pacing = search_pacing(corner)
+    fine = edge_windows(edges[1:]) if pacing.cell_edge_step_ns else ()
+    return pacer(edge_windows(edges), [(path, "clkc")], corner.vdd, refine=refine, fine_ns=fine,
+                 fine_step_ns=pacing.cell_edge_step_ns or EDGE_STEP_NS)
 
 
 def isolated_circuit(corner, title, refine=1.0):
     """The single-cell bench at vd = 0, so INP = INN = VCM."""
-    return trial_circuit(corner, title, refine=refine)
+    return trial_circuit(corner, title, refine=refine, pacing=search_pacing(corner))
 
 
 def column_ports(cell, cells=CELLS):
@@ -138,7 +133,7 @@ def column_circuit(corner, title, cell, refine=1.0, cells=CELLS):
     instance.append("+ sk_column")
     initial = [f".ic v(q{number})=0 v(xcolumn.qb{number})={corner.vdd}" for number in range(cells)]
 
-    text = trial_circuit(corner, title, paced=False)
+    text = trial_circuit(corner, title, paced=False, pacing=search_pacing(corner))
     text = replaced(text, "* common mode and input step\n", "* common mode\n")
     text = replaced(text, "vp     inp vcm dc 0\n", "")
     text = replaced(text, "vn     vcm inn dc 0\n", "")
@@ -151,43 +146,31 @@ def column_circuit(corner, title, cell, refine=1.0, cells=CELLS):
 
 
 # ----------------------------------------------------------------------------
-# Control section
+# Searches
 # ----------------------------------------------------------------------------
 
-def trial_lines(corner, probes, vectors, sample_ns=SAMPLE_NS):
-    half = corner.vdd / 2
-    alters = [f"  alter {vector} = shift" for vector in vectors]
-    return "\n".join([
-        "  let shift = -vm",
-        *alters,
-        f"  tran {MAX_STEP_NS}n {sample_ns + 5}n",
-        f"  let s34 = v({probes.n3}) + v({probes.n4})",
-        f"  meas tran tclk when v({probes.clock})={half} rise=1",
-        f"  meas tran tdec when s34={half} rise=1",
-        f"  meas tran qv find v({probes.q}) at={sample_ns}n",
-        f"  meas tran n3v find v({probes.n3}) at={sample_ns}n",
-        f"  meas tran n4v find v({probes.n4}) at={sample_ns}n",
-        "  echo trial $&vm $&qv $&n3v $&n4v $&tclk $&tdec",
-    ])
+def shift_probes(probes, vectors):
+    """probes with the step vm applied as a threshold shift of -vm on every vector."""
+    apply = ("let shift = -vm", *(f"alter {vector} = shift" for vector in vectors))
+    return dataclasses.replace(probes, apply=apply)
 
 
-def search_control(corner, probes, vectors):
-    trial = trial_lines(corner, probes, vectors)
-    readback = [f"print {vector}" for vector in vectors]
-    return "\n".join([".control", "set numdgt=12",
-                       offset.bisection(trial, corner.vdd, LOW_END, HIGH_END, BISECTIONS),
-                       *readback, ".endc", ".end", ""])
-
-
-def shift_search(corner, name, circuit, probes, path, pieces):
-    """Bisection of the INP threshold shift; the offset of the cell under test."""
+def shift_search(corner, name, circuit, probes, path, pieces, guess, reach, slope):
+    """Search of the INP threshold shift; the offset of the cell under test."""
     vectors = [draw.vector_name(path, piece, INPUT_MODEL) for piece in pieces]
-    control = search_control(corner, probes, vectors)
+    readback = [f"print {vector}" for vector in vectors]
+    control = offset.search_control(corner, [], readback, -guess, reach, slope.bound(),
+                                    shift_probes(probes, vectors), full=FULL)
     text = run_paced(lambda refine: circuit(refine) + control, corner.folder, name, NOTES, minutes=60)
-    trials = read_trials(tagged(text, "trial"), corner.vdd)
-    search = bisect(trials, LOW_END, HIGH_END, BISECTIONS)
+    search = read_search(text, corner.vdd, FULL)
+    count(search, text)
+    last = tagged(text, "trial")[-1][0]
     for vector in vectors:
-        draw.check_readback(text, vector, -trials[-1][0])
+        draw.check_readback(text, vector, -last)
+    slope.learn(tagged(text, "analog"), -search.offset)
+    if search.widened:
+        NOTES.append(f"{corner.name} {name}: offset outside the windows from {guess * 1e3:.3f} mV, "
+                     f"searched over the full range")
     return search
 
 
@@ -205,31 +188,38 @@ def main():
     extracted = corner.netlist
     defines(extracted, "sk_column")
     corner = dataclasses.replace(corner, netlist=with_bitcell(corner.folder, "trial", extracted))
+    slope = Slope()
 
+    # Searches start from the isolated cell's offset, then from the edge
+    # cell's, and reach over the added offset that the column may hold.
     reference = schematic_input()
     pieces = input_pieces(extracted, "sk_bitcell", "inp", "n1", reference)
     isolated = shift_search(corner, "isolated", lambda refine: isolated_circuit(corner, "isolated", refine),
-                            Probes("clkc", "q", "xdut.n3", "xdut.n4"), "xdut", pieces)
+                            Probes("clkc", "q", "xdut.n3", "xdut.n4"), "xdut", pieces, 0.0, offset.WIDE_REACH, slope)
     print(f"isolated_mv = {isolated.offset * 1e3:.4f}")
 
-    by_input = run_search(dataclasses.replace(corner, folder=corner.folder / "input"), "input", [])
+    by_input = run_search(dataclasses.replace(corner, folder=corner.folder / "input"), "input", [],
+                          guess=isolated.offset, reach=NEAR_REACH, slope=slope)
     method_error = isolated.offset - by_input.offset
     print(f"isolated_input_mv = {by_input.offset * 1e3:.4f}")
     if abs(method_error) > METHOD_TOLERANCE:
         raise BenchError(f"the shift search reads {isolated.offset * 1e3:.4f} mV on the isolated cell "
                          f"and the input search {by_input.offset * 1e3:.4f} mV")
 
+    guess = isolated.offset
     for label, cell in (("edge", EDGE_CELL), ("middle", MIDDLE_CELL)):
         pieces = input_pieces(extracted, "sk_column", "vcm", column_net(cell, "n1"), reference)
-        probes = Probes("clkc", f"q{cell}", f"xcolumn.{column_net(cell, 'n3')}",
-                        f"xcolumn.{column_net(cell, 'n4')}")
+        probes = Probes("clkc", f"q{cell}", f"xcolumn.{column_net(cell, 'n3')}", f"xcolumn.{column_net(cell, 'n4')}")
         search = shift_search(corner, label, lambda refine: column_circuit(corner, label, cell, refine),
-                              probes, "xcolumn", pieces)
+                              probes, "xcolumn", pieces, guess, NEAR_REACH, slope)
         added = added_offset(search.offset, isolated.offset)
         print(f"{label}_mv = {search.offset * 1e3:.4f}")
         print(f"{label}_added_mv = {added * 1e3:.4f}")
+        print(f"{label}_trials = {search.trials}")
         print(f"added_mv = {added * 1e3:.4f}")
+        guess = search.offset
 
+    print_counts()
     for note in NOTES:
         print(f"note: {note}")
 

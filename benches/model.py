@@ -23,9 +23,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cellbench import (ROOT, SCHEMATIC, BenchError, corner_from_environment, run_paced, tagged,
+from cellbench import (ROOT, SCHEMATIC, BenchError, corner_from_environment, run_paced, search_pacing, tagged,
                        trial_circuit, with_bitcell)
-from offset import DRAWS, LOW_END, HIGH_END, bisect, read_trials, search_control
+from offset import DRAWS, LOW_END, HIGH_END, Slope, Window, count, print_counts, read_search, search_control
 import noise
 
 sys.path.insert(0, str(ROOT / "mismatch"))
@@ -46,10 +46,14 @@ POINTS = (
 
 SHIFT = 10e-3
 STEP = 0.05e-3
+FULL = Window(LOW_END, HIGH_END, round(math.log2((HIGH_END - LOW_END) / STEP)))
 SENSITIVE = 0.05
 NONLINEAR = 0.1
 WIDE_HALF = 12.8e-3
 NARROW_HALF = 1.6e-3
+# Slopes are learnt from trials at least one step from the threshold, which
+# the coarse grid knows to half a step.
+SLOPE_NEAR = (0.06e-3, 0.25e-3)
 
 # Nets that the mirror axis of the cell swaps
 MIRROR = {"n1": "n2", "n3": "n4", "inp": "inn", "sn": "rn", "q": "qb", "xq": "xqb"}
@@ -65,6 +69,7 @@ AVERAGER = ROOT / "rtl" / "sk_averager.sv"
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 
 NOTES = []
+COUNTS = {"searches": 0, "trials": 0, "widened": 0, "newton_iterations": 0, "time_points": 0, "rejected_points": 0}
 
 
 # ----------------------------------------------------------------------------
@@ -121,36 +126,28 @@ def at_point(corner, name, vdd, temp):
 # Searches
 # ----------------------------------------------------------------------------
 
-def window(center, half):
-    """vd range and bisection count of a search for an offset near center."""
-    count = math.ceil(math.log2(2 * half / STEP))
-    return -center - half, -center + half, count
-
-
-def run_window(corner, name, alters, readback, low, high, count):
-    control = search_control(corner, alters, readback[0] if readback else [], low=low, high=high, count=count)
+def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None, slope=None):
+    """Offset (V) of a search that starts at center and reaches half from it,
+    or less when the first trial's analog read says so."""
+    lines = readback[0] if readback else []
+    control = search_control(corner, alters, lines, -center, half, slope.bound() if slope else None, full=FULL,
+                             step=STEP)
+    pacing = search_pacing(corner)
 
     def deck(refine):
-        return trial_circuit(corner, f"model search {name}", refine=refine) + control
+        return trial_circuit(corner, f"model search {name}", refine=refine, pacing=pacing) + control
 
     text = run_paced(deck, corner.folder, name, NOTES, minutes=30)
     if readback:
         draw.check_readback(text, readback[1], readback[2])
-    return read_trials(tagged(text, "trial"), corner.vdd)
-
-
-def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None):
-    """Offset (V) by bisection in a window about center; the full range if the
-    window's ends do not read 0 and 1."""
-    low, high, count = window(center, half)
-    trials = run_window(corner, name, alters, readback, low, high, count)
-    if len(trials) >= 2 and not trials[0][1] and trials[1][1]:
-        return bisect(trials, low, high, count).offset
-    NOTES.append(f"{corner.folder.name} {name}: offset outside {center * 1e3:.2f} "
-                 f"+- {half * 1e3:.1f} mV, searched over the full range")
-    count = round(math.log2((HIGH_END - LOW_END) / STEP))
-    trials = run_window(corner, f"{name}_full", alters, readback, LOW_END, HIGH_END, count)
-    return bisect(trials, LOW_END, HIGH_END, count).offset
+    found = read_search(text, corner.vdd, FULL, STEP)
+    count(found, text, COUNTS)
+    if slope is not None:
+        slope.learn(tagged(text, "analog"), -found.offset)
+    if found.widened:
+        NOTES.append(f"{corner.folder.name} {name}: offset outside {center * 1e3:.2f} + {half * 1e3:.1f} mV, "
+                     f"searched over the full range")
+    return found.offset
 
 
 def shift_lines(pieces, key, value):
@@ -171,13 +168,13 @@ class Point:
     sensitivity: dict = dataclasses.field(default_factory=dict)
 
 
-def side(corner, pieces, key, v0, label, sign, guess=None):
+def side(corner, pieces, key, v0, label, sign, guess=None, slope=None):
     """S of one device from a search with its threshold shifted by sign * SHIFT;
     without a guess the window is wide."""
     center, half = (v0, WIDE_HALF) if guess is None else (v0 + sign * guess * SHIFT, NARROW_HALF)
     alters, readback = shift_lines(pieces, key, sign * SHIFT)
     name = f"{label}_{'plus' if sign > 0 else 'minus'}"
-    return sign * (search(corner, name, alters, center, half, readback) - v0) / SHIFT
+    return sign * (search(corner, name, alters, center, half, readback, slope) - v0) / SHIFT
 
 
 def nonlinear(plus, minus):
@@ -187,29 +184,30 @@ def nonlinear(plus, minus):
 def characterise(corner, cell_draw, pieces, names):
     """V0, noise and S of every device at the five points of the corner."""
     pairs, selfs = device_classes(list(cell_draw.devices))
-    points = []
+    points, slopes = [], []
     checks = {}
     enrollment = None
     for name, vdd, temp in POINTS:
         here = at_point(corner, name, vdd, temp)
         point = Point(name, vdd, temp)
+        slope = Slope(SLOPE_NEAR)
         start = 0.0 if enrollment is None else enrollment.v0
-        point.v0 = search(here, "undrawn", [], start, NARROW_HALF)
+        point.v0 = search(here, "undrawn", [], start, NARROW_HALF, slope=slope)
 
         for key, image in pairs:
             label = names[key]
             if enrollment is None:
-                value = side(here, pieces, key, point.v0, label, 1)
+                value = side(here, pieces, key, point.v0, label, 1, slope=slope)
                 if abs(value) > SENSITIVE:
-                    minus = side(here, pieces, key, point.v0, label, -1, value)
+                    minus = side(here, pieces, key, point.v0, label, -1, value, slope)
                     checks[key] = nonlinear(value, minus)
                     value = (value + minus) / 2
             else:
                 value = enrollment.sensitivity[key]
                 if abs(value) > SENSITIVE:
-                    plus = side(here, pieces, key, point.v0, label, 1, value)
+                    plus = side(here, pieces, key, point.v0, label, 1, value, slope)
                     if checks[key]:
-                        minus = side(here, pieces, key, point.v0, label, -1, value)
+                        minus = side(here, pieces, key, point.v0, label, -1, value, slope)
                         value = (plus + minus) / 2
                     else:
                         value = plus
@@ -221,9 +219,9 @@ def characterise(corner, cell_draw, pieces, names):
         for key in selfs:
             point.sensitivity[key] = 0.0
         if enrollment is None and corner.name == TYPICAL:
-            asymmetry = [side(here, pieces, image, point.v0, names[image], 1, -point.sensitivity[key])
+            asymmetry = [side(here, pieces, image, point.v0, names[image], 1, -point.sensitivity[key], slope)
                          + point.sensitivity[key] for key, image in pairs]
-            selfs_found = [side(here, pieces, key, point.v0, names[key], 1, 0.0) for key in selfs]
+            selfs_found = [side(here, pieces, key, point.v0, names[key], 1, 0.0, slope) for key in selfs]
             print(f"mirror_asymmetry = {max(asymmetry, key=abs):.4f}")
             print(f"self_sensitivity = {max(selfs_found, key=abs):.4f}")
 
@@ -231,10 +229,11 @@ def characterise(corner, cell_draw, pieces, names):
         schematic = dataclasses.replace(here, folder=folder, netlist=with_bitcell(folder, "cells", SCHEMATIC))
         point.noise, *_ = noise.estimate(schematic, SCHEMATIC)
         points.append(point)
+        slopes.append(slope)
         if enrollment is None:
             enrollment = point
     print(f"nonlinear_devices = {sum(checks.values())}")
-    return points
+    return points, slopes
 
 
 # ----------------------------------------------------------------------------
@@ -386,7 +385,7 @@ def main():
     names = {key: device.name for key, device in cell_draw.devices.items()}
     sigmas = cell_draw.sigma()
 
-    points = characterise(corner, cell_draw, pieces, names)
+    points, slopes = characterise(corner, cell_draw, pieces, names)
     search_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     enrollment = points[0]
 
@@ -413,7 +412,7 @@ def main():
             guess = enrollment.v0 + sum(enrollment.sensitivity[key] * shifts[key] for key in keys)
             alters = cell_draw.alters(name, 0, "xdut", corner.netlist)
             readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
-            found.append(search(here, name, alters, guess, NARROW_HALF, readback))
+            found.append(search(here, name, alters, guess, NARROW_HALF, readback, slopes[0]))
         zero = {key: 0.0 for key in keys}
         mismatch = folder / "draws.txt"
         mismatch_file(mismatch, keys, draws + [zero] * (64 - len(draws)))
@@ -448,6 +447,7 @@ def main():
     print(f"inter_hd_pct = {inter_distance(instances) * 100:.2f}")
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_counts(COUNTS, cpu=False)
     print(f"search_cpu_s = {search_cpu.ru_utime + search_cpu.ru_stime:.1f}")
     print(f"cpu_s = {total.ru_utime + total.ru_stime:.1f}")
     print("note: every figure above except the cpu times is from the model "

@@ -194,14 +194,18 @@ def test_offset_beyond_the_range_fails():
 def test_control_shifts_every_piece_and_reads_them_back(tmp_path):
     probes = column_offset.Probes("clkc", "q0", "xcolumn.xcell0_n3", "xcolumn.xcell0_n4")
     vectors = ["@n.xcolumn.x1.nsg13_lv_nmos[delvto]", "@n.xcolumn.x2.nsg13_lv_nmos[delvto]"]
-    control = column_offset.search_control(corner(tmp_path), probes, vectors)
-    trials = 2 + 1
-    assert control.count("let shift = -vm") == trials
+    shifted = column_offset.shift_probes(probes, vectors)
+    assert shifted.apply[0] == "let shift = -vm"
+    readback = [f"print {vector}" for vector in vectors]
+    control = offset.search_control(corner(tmp_path), [], readback, 0.0, 0.1e-3, None, shifted,
+                                    full=column_offset.FULL)
+    trials = control.count("echo trial")
+    assert trials >= 4 and control.count("let shift = -vm") == trials
     for vector in vectors:
         assert control.count(f"alter {vector} = shift") == trials
         assert re.search(rf"(?m)^print {re.escape(vector)}$", control)
-    assert f"while k < {column_offset.BISECTIONS}" in control
-    assert "find v(q0) at=" in control
+    assert f"let count = {column_offset.BISECTIONS}" in control
+    assert "v(q0)" in control and "stop when v(xcolumn.xcell0_n3)" in control
 
 
 def test_added_offset_is_column_minus_isolated():

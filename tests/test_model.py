@@ -42,45 +42,27 @@ def test_device_without_mirror_fails():
 # Searches
 # ----------------------------------------------------------------------------
 
-def test_window_resolves_the_step():
-    low, high, count = model.window(2e-3, 1.6e-3)
-    assert low == pytest.approx(-3.6e-3)
-    assert high == pytest.approx(-0.4e-3)
-    assert (high - low) / 2 ** count == pytest.approx(model.STEP)
-
-
-def ideal_cell(offset_v, calls):
-    """run_window of a cell that reads 1 when vd > -offset."""
-    def run(corner, name, alters, readback, low, high, count):
-        calls.append((name, low, high))
-        rows = [(low, low > -offset_v, 1e-8), (high, high > -offset_v, 1e-8)]
-        for _ in range(count):
-            middle = (low + high) / 2
-            one = middle > -offset_v
-            rows.append((middle, one, 1e-8))
-            low, high = (low, middle) if one else (middle, high)
-        return rows
-    return run
+def test_grid_resolves_the_step():
+    assert model.FULL.count == 12
+    assert (model.FULL.high - model.FULL.low) / 2 ** model.FULL.count == pytest.approx(model.STEP)
 
 
 @pytest.mark.parametrize("offset_mv", [7.31, -7.31])
-def test_search_inside_the_window(monkeypatch, offset_mv, tmp_path):
-    calls = []
-    monkeypatch.setattr(model, "run_window", ideal_cell(offset_mv * 1e-3, calls))
-    corner = Corner("typ", 1.2, 1.2, 27, tmp_path, tmp_path, tmp_path)
+def test_search_inside_the_window(fake, offset_mv):
+    cell, corner = fake
+    cell["threshold"] = -offset_mv * 1e-3
     found = model.search(corner, "probe", [], offset_mv * 1e-3 + 0.5e-3, model.NARROW_HALF)
-    assert found == pytest.approx(offset_mv * 1e-3, abs=model.STEP)
-    assert len(calls) == 1
+    assert found == pytest.approx(offset_mv * 1e-3, abs=model.STEP / 2)
+    assert model.COUNTS["searches"] == 1 and model.COUNTS["widened"] == 0
+    assert not model.NOTES
 
 
-def test_search_outside_the_window_takes_the_full_range(monkeypatch, tmp_path):
-    calls = []
-    monkeypatch.setattr(model, "run_window", ideal_cell(-40e-3, calls))
-    monkeypatch.setattr(model, "NOTES", [])
-    corner = Corner("typ", 1.2, 1.2, 27, tmp_path, tmp_path, tmp_path)
+def test_search_outside_the_window_takes_the_full_range(fake):
+    cell, corner = fake
+    cell["threshold"] = 40e-3
     found = model.search(corner, "probe", [], 0.0, model.NARROW_HALF)
-    assert found == pytest.approx(-40e-3, abs=model.STEP)
-    assert [name for name, _, _ in calls] == ["probe", "probe_full"]
+    assert found == pytest.approx(-40e-3, abs=model.STEP / 2)
+    assert model.COUNTS["widened"] == 1
     assert model.NOTES
 
 
