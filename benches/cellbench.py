@@ -149,11 +149,11 @@ SOLVER_OPTIONS = "method=trap klu"
 # The trial's operating point always falls back to dynamic gmin stepping,
 # which starts again from zero, so the searches skip the direct Newton
 # attempt (noopiter) and find the same point 100 iterations sooner. At slow
-# the searches halve the edge step while the cell's own clock rises: with
-# 0.075 ns the paced offsets of mc01 and mc02 sat 0.0375 and 0.05 mV off
-# searches with every paced step halved.
+# the offset bench's searches also halve the edge step while the cell's own
+# clock rises: with 0.075 ns the paced offsets of mc01 and mc02 sat 0.0375
+# and 0.05 mV off searches with every paced step halved.
 SEARCH_OPTIONS = SOLVER_OPTIONS + " noopiter"
-SEARCH_CELL_EDGE_STEP_NS = {"slow": EDGE_STEP_NS / 2}
+FINE_CELL_EDGE_STEP_NS = {"slow": EDGE_STEP_NS / 2}
 
 
 @dataclass(frozen=True)
@@ -162,8 +162,8 @@ class Pacing:
     options: str = SOLVER_OPTIONS
 
 
-def search_pacing(corner):
-    return Pacing(SEARCH_CELL_EDGE_STEP_NS.get(corner.name), SEARCH_OPTIONS)
+def search_pacing(corner, fine=False):
+    return Pacing(FINE_CELL_EDGE_STEP_NS.get(corner.name) if fine else None, SEARCH_OPTIONS)
 
 
 def edge_windows(corners_ns, tail_ns=EDGE_TAIL_NS):

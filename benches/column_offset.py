@@ -15,7 +15,7 @@ import dataclasses
 import math
 import sys
 
-from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, EDGE_STEP_NS, corner_from_environment,
+from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, corner_from_environment,
                        defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell)
 import offset
 from offset import NEAR_REACH, NOTES, Probes, Slope, Window, count, print_counts, read_search, run_search
@@ -103,10 +103,7 @@ def replaced(text, old, new):
 
 def step_control(corner, path, refine):
     edges = [CLOCK_DELAY_NS, CLOCK_DELAY_NS + EDGE_NS]
-    pacing = search_pacing(corner)
-    fine = edge_windows(edges[1:]) if pacing.cell_edge_step_ns else ()
-    return pacer(edge_windows(edges), [(path, "clkc")], corner.vdd, refine=refine, fine_ns=fine,
-                 fine_step_ns=pacing.cell_edge_step_ns or EDGE_STEP_NS)
+    return pacer(edge_windows(edges), [(path, "clkc")], corner.vdd, refine=refine)
 
 
 def isolated_circuit(corner, title, refine=1.0):

@@ -75,12 +75,14 @@ DECIDED_LEVEL = 0.85
 # that read, and the searches learn it from their own trials as they go. The
 # first window spans the distance that the first trial's read gives, with
 # the slope taken 15 % low and one step added, or else the search's reach.
+# Away from the read times learnt, the slope is taken at half.
 ESTIMATE_SUM = 0.2
 LINEAR_READ = 0.15
 SLOPE_SAFETY = 0.85
 SLOPE_FLOOR = 20.0
 REACH_MARGIN = STEP
 SLOPE_NEAR = (0.025e-3, 0.2e-3)
+SLOPE_SPAN_NS = 3
 
 
 # ----------------------------------------------------------------------------
@@ -172,13 +174,17 @@ def first_lines(trial, vdd, reach, slope, full=FULL, step=STEP):
     threshold, the full range if they do not find it, and the bisection.
 
     reach (V) spans the first window unless the first trial's analog read is
-    linear and slope = (a, b) gives d(n3 - n4)/dvd as a + b * te.
+    linear and slope = (a, b, low, high) gives d(n3 - n4)/dvd as a + b * te,
+    halved outside low < te < high.
     """
     threshold = vdd / 2
     sized = ""
     if slope:
         sized = f"""if abs(ya) < {LINEAR_READ}
   let bound = {slope[0]:.6g} + {slope[1]:.6g} * ta
+  if (ta < {slope[2]:.6g}) | (ta > {slope[3]:.6g})
+    let bound = bound / 2
+  end
   if bound > {SLOPE_FLOOR}
     let reach = abs(ya) / bound + {REACH_MARGIN}
   end
@@ -468,20 +474,21 @@ class Slope:
                 self.samples.append((time * 1e9, read / distance))
 
     def bound(self):
-        """(a, b) of the slope a + b * time (V/V, time in s) taken for the
-        first window, or None before any sample. Until the samples span 10 ns
-        of read time it is a constant, half the least slope seen."""
+        """(a, b, low, high) of the slope a + b * time (V/V, time in s) taken
+        for the first window, halved for a read time outside low to high;
+        None before any sample. The line is fitted once the samples span
+        10 ns of read time, and is the least slope seen before."""
         if not self.samples:
             return None
         times, slopes = zip(*self.samples)
         if min(slopes) <= 0:
             raise BenchError("an analog read falls as vd rises")
-        if len(slopes) < 4 or max(times) - min(times) < 10:
-            return (min(slopes) / 2, 0.0)
-        per_ns, at_zero = np.polyfit(times, slopes, 1)
-        if per_ns <= 0:
-            return (SLOPE_SAFETY * statistics.median(slopes), 0.0)
-        return (SLOPE_SAFETY * at_zero, SLOPE_SAFETY * per_ns * 1e9)
+        low, high = (min(times) - SLOPE_SPAN_NS) * 1e-9, (max(times) + SLOPE_SPAN_NS) * 1e-9
+        if len(slopes) >= 4 and max(times) - min(times) >= 10:
+            per_ns, at_zero = np.polyfit(times, slopes, 1)
+            if per_ns > 0:
+                return (SLOPE_SAFETY * at_zero, SLOPE_SAFETY * per_ns * 1e9, low, high)
+        return (SLOPE_SAFETY * min(slopes), 0.0, low, high)
 
 
 # ----------------------------------------------------------------------------
@@ -489,18 +496,19 @@ class Slope:
 # ----------------------------------------------------------------------------
 
 def run_search(corner, name, alters, readback=None, force=0.0, reference=False, guess=0.0, reach=WIDE_REACH,
-               slope=None, counts=COUNTS):
+               slope=None, counts=COUNTS, fine=False):
     """One search that starts at the offset guess (V) and reaches reach (V)
     from it unless the analog read, with the slope learnt, says less. force >
     0 or < 0 searches a second read after a first read forced to 1 or 0;
-    reference drops the pacer for a fixed short step."""
+    reference drops the pacer for a fixed short step, and fine takes the
+    offset bench's own pacing."""
     lines = readback[0] if readback else []
     read = 2 if force else 1
     step = REFERENCE_STEP_NS if reference else MAX_STEP_NS
     sample = SAMPLE_NS + (read - 1) * 2 * HALF_PERIOD_NS
     bound = slope.bound() if slope else None
     control = search_control(corner, alters, lines, -guess, reach, bound, sample_ns=sample, step_ns=step)
-    pacing = search_pacing(corner)
+    pacing = search_pacing(corner, fine)
 
     def deck(refine):
         return trial_circuit(corner, f"offset search {name}", force, not reference, refine,
@@ -628,13 +636,13 @@ def main():
     divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
     slope = Slope()
 
-    nominal = run_search(corner, "undrawn", [], reach=WIDE_REACH, slope=slope)
+    nominal = run_search(corner, "undrawn", [], reach=WIDE_REACH, slope=slope, fine=True)
 
     pieces = input_pieces(cell_draw, corner.netlist, ("inp",))
     known = [draw.alter_line("xdut", name, model, KNOWN_SHIFT) for name, model in pieces]
     readback = draw.readback_lines("xdut", *pieces[0], KNOWN_SHIFT)
     shifted = run_search(corner, "known", known, readback, guess=nominal.offset - KNOWN_SHIFT, reach=NEAR_REACH,
-                         slope=slope)
+                         slope=slope, fine=True)
     known_error = (shifted.offset - nominal.offset) + KNOWN_SHIFT
     if abs(known_error) > KNOWN_TOLERANCE:
         raise BenchError(f"a {KNOWN_SHIFT * 1e3:g} mV shift of the INP device reads "
@@ -653,7 +661,7 @@ def main():
         alters = cell_draw.alters(name, 0, "xdut", corner.netlist)
         readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
         found[name] = run_search(corner, name, alters, readback, guess=guess,
-                                 reach=max(PREDICTION_SIGMAS * sigma, NEAR_REACH), slope=slope)
+                                 reach=max(PREDICTION_SIGMAS * sigma, NEAR_REACH), slope=slope, fine=True)
         predictor.learn(shifts[name], found[name].offset)
     offsets = [found[name].offset for name in DRAWS]
     decisions = [nominal.decision] + [found[name].decision for name in DRAWS]
@@ -664,9 +672,9 @@ def main():
     late, shift = late_decision(corner, cell_draw, divider_draw)
 
     after_one = run_search(corner, "after_one", [], force=FORCE, guess=nominal.offset, reach=NEAR_REACH,
-                           slope=slope)
+                           slope=slope, fine=True)
     after_zero = run_search(corner, "after_zero", [], force=-FORCE, guess=nominal.offset, reach=NEAR_REACH,
-                            slope=slope)
+                            slope=slope, fine=True)
 
     step_errors = []
     for name in REFERENCE_DRAWS:
@@ -674,7 +682,7 @@ def main():
         readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
         paced = offsets[DRAWS.index(name)]
         reference = run_search(corner, f"{name}_reference", alters, readback, reference=True, guess=paced,
-                               reach=NEAR_REACH, slope=slope)
+                               reach=NEAR_REACH, slope=slope, fine=True)
         step_errors.append(paced - reference.offset)
         print(f"{name}_reference_mv = {reference.offset * 1e3:.4f}")
 

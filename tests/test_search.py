@@ -41,7 +41,7 @@ def test_search_near_its_guess(fake, threshold):
 
 def test_analog_read_narrows_the_window(fake):
     slope = offset.Slope()
-    slope.samples = [(30.0 + time, 4e3) for time in range(0, 40, 5)]
+    slope.samples = [(26.0 + time, 4e3) for time in range(0, 10, 2)]
     wide = search(fake, 1.03e-3, -1.06e-3, offset.WIDE_REACH)
     narrow = search(fake, 1.03e-3, -1.06e-3, offset.WIDE_REACH, slope)
     assert narrow.offset == wide.offset == pytest.approx(-1.03e-3, abs=STEP / 2)
@@ -244,20 +244,22 @@ def test_usage_reads_the_last_report():
 
 def test_slope_follows_a_straight_line_of_its_samples():
     slope = offset.Slope()
-    for number, time in enumerate((80e-9, 90e-9, 100e-9, 110e-9)):
+    for time in (80e-9, 90e-9, 100e-9, 110e-9):
         value = 10.0 * (time * 1e9 - 40)
         slope.learn([[0.1e-3, value * 0.1e-3, time]], 0.0)
-    at_zero, per_second = slope.bound()
+    at_zero, per_second, low, high = slope.bound()
     assert at_zero == pytest.approx(-400 * offset.SLOPE_SAFETY)
     assert per_second == pytest.approx(10e9 * offset.SLOPE_SAFETY)
+    assert (low, high) == (pytest.approx(77e-9), pytest.approx(113e-9))
 
 
 def test_slope_keeps_only_trials_near_the_threshold():
     slope = offset.Slope()
     slope.learn([[1e-3, 0.05, 9e-8], [0.01e-3, 0.005, 9e-8], [0.1e-3, 0.4, 9e-8]], 0.0)
     assert slope.bound() is None
-    slope.learn([[-0.1e-3, -0.05, 9e-8]], 0.0)
-    assert slope.bound() == (pytest.approx(250.0), 0.0)
+    slope.learn([[-0.1e-3, -0.05, 9e-8], [0.05e-3, 0.04, 9.1e-8]], 0.0)
+    assert slope.bound() == (pytest.approx(500.0 * offset.SLOPE_SAFETY), 0.0, pytest.approx(87e-9),
+                             pytest.approx(94e-9))
 
 
 def test_slope_that_falls_fails():
@@ -303,18 +305,20 @@ def test_features_need_each_device_once():
 # Pacing of the searches
 # ----------------------------------------------------------------------------
 
-def test_only_searches_at_slow_take_the_fine_cell_edge(tmp_path):
+def test_only_offset_searches_at_slow_take_the_fine_cell_edge(tmp_path):
     slow = Corner("slow", 1.08, 1.08, 0.0, tmp_path / "h", tmp_path / "n", tmp_path)
-    searched = cellbench.trial_circuit(slow, "probe", pacing=cellbench.search_pacing(slow))
+    searched = cellbench.trial_circuit(slow, "probe", pacing=cellbench.search_pacing(slow, fine=True))
     assert "pace_fine" in searched and "noopiter" in searched
+    other = cellbench.trial_circuit(slow, "probe", pacing=cellbench.search_pacing(slow))
+    assert "pace_fine" not in other and "noopiter" in other
     macro = cellbench.trial_circuit(slow, "probe")
     assert "pace_fine" not in macro and "noopiter" not in macro
-    typical = cellbench.trial_circuit(corner(tmp_path), "probe", pacing=cellbench.search_pacing(corner(tmp_path)))
+    typical = cellbench.trial_circuit(corner(tmp_path), "probe", pacing=cellbench.search_pacing(corner(tmp_path), True))
     assert "pace_fine" not in typical and "noopiter" in typical
 
 
 def test_fine_cell_edge_follows_each_rising_clock(tmp_path):
     slow = Corner("slow", 1.08, 1.08, 0.0, tmp_path / "h", tmp_path / "n", tmp_path)
-    text = cellbench.trial_circuit(slow, "probe", 0.25, pacing=cellbench.search_pacing(slow))
+    text = cellbench.trial_circuit(slow, "probe", 0.25, pacing=cellbench.search_pacing(slow, fine=True))
     envelope = text.split("vpace_fine_env")[1].split("bpace_fine")[0]
     assert "21.8000n 1" in envelope and "1021.8000n 1" in envelope and "521.8000n" not in envelope
