@@ -46,7 +46,7 @@ POINTS = (
 
 SHIFT = 10e-3
 STEP = 0.05e-3
-FULL = Window(LOW_END, HIGH_END, round(math.log2((HIGH_END - LOW_END) / STEP)))
+FULL_COUNT = round(math.log2((HIGH_END - LOW_END) / STEP))
 SENSITIVE = 0.05
 NONLINEAR = 0.1
 WIDE_HALF = 12.8e-3
@@ -126,11 +126,19 @@ def at_point(corner, name, vdd, temp):
 # Searches
 # ----------------------------------------------------------------------------
 
+def full_range(center):
+    """The search range, on a grid of STEP that holds vd = -center."""
+    half = STEP * 2 ** (FULL_COUNT - 1)
+    return Window(-center - half, -center + half, FULL_COUNT)
+
+
 def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None, slope=None):
     """Offset (V) of a search that starts at center and reaches half from it,
-    or less when the first trial's analog read says so."""
+    or less when the first trial's analog read says so. Its grid holds the
+    start, as the windows about each guess did before."""
     lines = readback[0] if readback else []
-    control = search_control(corner, alters, lines, -center, half, slope.bound() if slope else None, full=FULL,
+    full = full_range(center)
+    control = search_control(corner, alters, lines, -center, half, slope.bound() if slope else None, full=full,
                              step=STEP)
     pacing = search_pacing(corner)
 
@@ -140,7 +148,7 @@ def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None, slop
     text = run_paced(deck, corner.folder, name, NOTES, minutes=30)
     if readback:
         draw.check_readback(text, readback[1], readback[2])
-    found = read_search(text, corner.vdd, FULL, STEP)
+    found = read_search(text, corner.vdd, full, STEP)
     count(found, text, COUNTS)
     if slope is not None:
         slope.learn(tagged(text, "analog"), -found.offset)

@@ -42,9 +42,12 @@ def test_device_without_mirror_fails():
 # Searches
 # ----------------------------------------------------------------------------
 
-def test_grid_resolves_the_step():
-    assert model.FULL.count == 12
-    assert (model.FULL.high - model.FULL.low) / 2 ** model.FULL.count == pytest.approx(model.STEP)
+@pytest.mark.parametrize("center", [0.0, 0.175e-3, -10.1234e-3])
+def test_grid_holds_the_start_and_resolves_the_step(center):
+    full = model.full_range(center)
+    assert full.count == 12
+    assert (full.high - full.low) / 2 ** full.count == pytest.approx(model.STEP)
+    assert (-center - full.low) / model.STEP == pytest.approx(2 ** 11)
 
 
 @pytest.mark.parametrize("offset_mv", [7.31, -7.31])
@@ -59,9 +62,9 @@ def test_search_inside_the_window(fake, offset_mv):
 
 def test_search_outside_the_window_takes_the_full_range(fake):
     cell, corner = fake
-    cell["threshold"] = 40e-3
+    cell["threshold"] = 40.01e-3
     found = model.search(corner, "probe", [], 0.0, model.NARROW_HALF)
-    assert found == pytest.approx(-40e-3, abs=model.STEP / 2)
+    assert found == pytest.approx(-40.01e-3, abs=model.STEP / 2)
     assert model.COUNTS["widened"] == 1
     assert model.NOTES
 
