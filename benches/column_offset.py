@@ -18,7 +18,7 @@ import sys
 from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, corner_from_environment,
                        defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell)
 import offset
-from offset import NEAR_REACH, NOTES, Probes, Reads, Window, count, print_counts, read_search, run_search
+from offset import NEAR_REACH, NOTES, Probes, Slope, Window, count, print_counts, read_search, run_search
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
@@ -152,11 +152,11 @@ def shift_probes(probes, vectors):
     return dataclasses.replace(probes, apply=apply)
 
 
-def shift_search(corner, name, circuit, probes, path, pieces, guess, reach, reads):
+def shift_search(corner, name, circuit, probes, path, pieces, guess, reach, slope):
     """Search of the INP threshold shift; the offset of the cell under test."""
     vectors = [draw.vector_name(path, piece, INPUT_MODEL) for piece in pieces]
     readback = [f"print {vector}" for vector in vectors]
-    control = offset.search_control(corner, [], readback, -guess, reach, reads.bounds(),
+    control = offset.search_control(corner, [], readback, -guess, reach, slope.bound(),
                                     shift_probes(probes, vectors), full=FULL)
     text = run_paced(lambda refine: circuit(refine) + control, corner.folder, name, NOTES, minutes=60)
     search = read_search(text, corner.vdd, FULL)
@@ -164,7 +164,7 @@ def shift_search(corner, name, circuit, probes, path, pieces, guess, reach, read
     last = tagged(text, "trial")[-1][0]
     for vector in vectors:
         draw.check_readback(text, vector, -last)
-    reads.learn(tagged(text, "analog"), -search.offset)
+    slope.learn(tagged(text, "analog"), -search.offset)
     if search.widened:
         NOTES.append(f"{corner.name} {name}: offset outside the windows from {guess * 1e3:.3f} mV, "
                      f"searched over the full range")
@@ -185,18 +185,18 @@ def main():
     extracted = corner.netlist
     defines(extracted, "sk_column")
     corner = dataclasses.replace(corner, netlist=with_bitcell(corner.folder, "trial", extracted))
-    reads = Reads()
+    slope = Slope()
 
     # Searches start from the isolated cell's offset, then from the edge
     # cell's, and reach over the added offset that the column may hold.
     reference = schematic_input()
     pieces = input_pieces(extracted, "sk_bitcell", "inp", "n1", reference)
     isolated = shift_search(corner, "isolated", lambda refine: isolated_circuit(corner, "isolated", refine),
-                            Probes("clkc", "q", "xdut.n3", "xdut.n4"), "xdut", pieces, 0.0, offset.WIDE_REACH, reads)
+                            Probes("clkc", "q", "xdut.n3", "xdut.n4"), "xdut", pieces, 0.0, offset.WIDE_REACH, slope)
     print(f"isolated_mv = {isolated.offset * 1e3:.4f}")
 
     by_input = run_search(dataclasses.replace(corner, folder=corner.folder / "input"), "input", [],
-                          guess=isolated.offset, reach=NEAR_REACH, reads=reads)
+                          guess=isolated.offset, reach=NEAR_REACH, slope=slope)
     method_error = isolated.offset - by_input.offset
     print(f"isolated_input_mv = {by_input.offset * 1e3:.4f}")
     if abs(method_error) > METHOD_TOLERANCE:
@@ -208,7 +208,7 @@ def main():
         pieces = input_pieces(extracted, "sk_column", "vcm", column_net(cell, "n1"), reference)
         probes = Probes("clkc", f"q{cell}", f"xcolumn.{column_net(cell, 'n3')}", f"xcolumn.{column_net(cell, 'n4')}")
         search = shift_search(corner, label, lambda refine: column_circuit(corner, label, cell, refine),
-                              probes, "xcolumn", pieces, guess, NEAR_REACH, reads)
+                              probes, "xcolumn", pieces, guess, NEAR_REACH, slope)
         added = added_offset(search.offset, isolated.offset)
         print(f"{label}_mv = {search.offset * 1e3:.4f}")
         print(f"{label}_added_mv = {added * 1e3:.4f}")

@@ -7,7 +7,7 @@ import dataclasses
 import sys
 
 from cellbench import SCHEMATIC, BenchError, corner_from_environment, with_bitcell
-from offset import NEAR_REACH, NOTES, WIDE_REACH, Reads, print_counts, run_search
+from offset import NEAR_REACH, NOTES, WIDE_REACH, Slope, print_counts, run_search
 
 
 def added_offset(schematic, extracted):
@@ -24,13 +24,13 @@ def main():
 
     # The extracted cell's search starts from the schematic's offset.
     offsets = {}
-    reads = Reads()
+    slope = Slope()
     guess, reach = 0.0, WIDE_REACH
     for name, bitcell in (("schematic", SCHEMATIC), ("extracted", corner.netlist)):
         folder = corner.folder / name
         netlist = with_bitcell(folder, "cells", bitcell)
         search = run_search(dataclasses.replace(corner, netlist=netlist, folder=folder), name, [], guess=guess,
-                            reach=reach, reads=reads)
+                            reach=reach, slope=slope)
         offsets[name] = search.offset
         guess, reach = search.offset, NEAR_REACH
         print(f"{name}_mv = {search.offset * 1e3:.4f}")

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from cellbench import (ROOT, SCHEMATIC, BenchError, corner_from_environment, run_paced, search_pacing, tagged,
                        trial_circuit, with_bitcell)
-from offset import DRAWS, LOW_END, HIGH_END, Reads, Window, count, print_counts, read_search, search_control
+from offset import DRAWS, LOW_END, HIGH_END, Slope, Window, count, print_counts, read_search, search_control
 import noise
 
 sys.path.insert(0, str(ROOT / "mismatch"))
@@ -51,8 +51,8 @@ SENSITIVE = 0.05
 NONLINEAR = 0.1
 WIDE_HALF = 12.8e-3
 NARROW_HALF = 1.6e-3
-# Analog reads are learnt from trials at least one step from the threshold,
-# which the coarse grid knows to half a step.
+# Slopes are learnt from trials at least one step from the threshold, which
+# the coarse grid knows to half a step.
 SLOPE_NEAR = (0.06e-3, 0.25e-3)
 
 # Nets that the mirror axis of the cell swaps
@@ -132,13 +132,13 @@ def full_range(center):
     return Window(-center - half, -center + half, FULL_COUNT)
 
 
-def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None, reads=None):
+def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None, slope=None):
     """Offset (V) of a search that starts at center and reaches half from it,
     or less when the first trial's analog read says so. Its grid holds the
     start, as the windows about each guess did before."""
     lines = readback[0] if readback else []
     full = full_range(center)
-    control = search_control(corner, alters, lines, -center, half, reads.bounds() if reads else None, full=full,
+    control = search_control(corner, alters, lines, -center, half, slope.bound() if slope else None, full=full,
                              step=STEP)
     pacing = search_pacing(corner)
 
@@ -150,8 +150,8 @@ def search(corner, name, alters, center=0.0, half=WIDE_HALF, readback=None, read
         draw.check_readback(text, readback[1], readback[2])
     found = read_search(text, corner.vdd, full, STEP)
     count(found, text, COUNTS)
-    if reads is not None:
-        reads.learn(tagged(text, "analog"), -found.offset)
+    if slope is not None:
+        slope.learn(tagged(text, "analog"), -found.offset)
     if found.widened:
         NOTES.append(f"{corner.folder.name} {name}: offset outside {center * 1e3:.2f} + {half * 1e3:.1f} mV, "
                      f"searched over the full range")
@@ -176,13 +176,13 @@ class Point:
     sensitivity: dict = dataclasses.field(default_factory=dict)
 
 
-def side(corner, pieces, key, v0, label, sign, guess=None, reads=None):
+def side(corner, pieces, key, v0, label, sign, guess=None, slope=None):
     """S of one device from a search with its threshold shifted by sign * SHIFT;
     without a guess the window is wide."""
     center, half = (v0, WIDE_HALF) if guess is None else (v0 + sign * guess * SHIFT, NARROW_HALF)
     alters, readback = shift_lines(pieces, key, sign * SHIFT)
     name = f"{label}_{'plus' if sign > 0 else 'minus'}"
-    return sign * (search(corner, name, alters, center, half, readback, reads) - v0) / SHIFT
+    return sign * (search(corner, name, alters, center, half, readback, slope) - v0) / SHIFT
 
 
 def nonlinear(plus, minus):
@@ -192,30 +192,30 @@ def nonlinear(plus, minus):
 def characterise(corner, cell_draw, pieces, names):
     """V0, noise and S of every device at the five points of the corner."""
     pairs, selfs = device_classes(list(cell_draw.devices))
-    points, learnt = [], []
+    points, slopes = [], []
     checks = {}
     enrollment = None
     for name, vdd, temp in POINTS:
         here = at_point(corner, name, vdd, temp)
         point = Point(name, vdd, temp)
-        reads = Reads(SLOPE_NEAR)
+        slope = Slope(SLOPE_NEAR)
         start = 0.0 if enrollment is None else enrollment.v0
-        point.v0 = search(here, "undrawn", [], start, NARROW_HALF, reads=reads)
+        point.v0 = search(here, "undrawn", [], start, NARROW_HALF, slope=slope)
 
         for key, image in pairs:
             label = names[key]
             if enrollment is None:
-                value = side(here, pieces, key, point.v0, label, 1, reads=reads)
+                value = side(here, pieces, key, point.v0, label, 1, slope=slope)
                 if abs(value) > SENSITIVE:
-                    minus = side(here, pieces, key, point.v0, label, -1, value, reads)
+                    minus = side(here, pieces, key, point.v0, label, -1, value, slope)
                     checks[key] = nonlinear(value, minus)
                     value = (value + minus) / 2
             else:
                 value = enrollment.sensitivity[key]
                 if abs(value) > SENSITIVE:
-                    plus = side(here, pieces, key, point.v0, label, 1, value, reads)
+                    plus = side(here, pieces, key, point.v0, label, 1, value, slope)
                     if checks[key]:
-                        minus = side(here, pieces, key, point.v0, label, -1, value, reads)
+                        minus = side(here, pieces, key, point.v0, label, -1, value, slope)
                         value = (plus + minus) / 2
                     else:
                         value = plus
@@ -227,9 +227,9 @@ def characterise(corner, cell_draw, pieces, names):
         for key in selfs:
             point.sensitivity[key] = 0.0
         if enrollment is None and corner.name == TYPICAL:
-            asymmetry = [side(here, pieces, image, point.v0, names[image], 1, -point.sensitivity[key], reads)
+            asymmetry = [side(here, pieces, image, point.v0, names[image], 1, -point.sensitivity[key], slope)
                          + point.sensitivity[key] for key, image in pairs]
-            selfs_found = [side(here, pieces, key, point.v0, names[key], 1, 0.0, reads) for key in selfs]
+            selfs_found = [side(here, pieces, key, point.v0, names[key], 1, 0.0, slope) for key in selfs]
             print(f"mirror_asymmetry = {max(asymmetry, key=abs):.4f}")
             print(f"self_sensitivity = {max(selfs_found, key=abs):.4f}")
 
@@ -237,11 +237,11 @@ def characterise(corner, cell_draw, pieces, names):
         schematic = dataclasses.replace(here, folder=folder, netlist=with_bitcell(folder, "cells", SCHEMATIC))
         point.noise, *_ = noise.estimate(schematic, SCHEMATIC)
         points.append(point)
-        learnt.append(reads)
+        slopes.append(slope)
         if enrollment is None:
             enrollment = point
     print(f"nonlinear_devices = {sum(checks.values())}")
-    return points, learnt
+    return points, slopes
 
 
 # ----------------------------------------------------------------------------
@@ -393,7 +393,7 @@ def main():
     names = {key: device.name for key, device in cell_draw.devices.items()}
     sigmas = cell_draw.sigma()
 
-    points, learnt = characterise(corner, cell_draw, pieces, names)
+    points, slopes = characterise(corner, cell_draw, pieces, names)
     search_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     enrollment = points[0]
 
@@ -420,7 +420,7 @@ def main():
             guess = enrollment.v0 + sum(enrollment.sensitivity[key] * shifts[key] for key in keys)
             alters = cell_draw.alters(name, 0, "xdut", corner.netlist)
             readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
-            found.append(search(here, name, alters, guess, NARROW_HALF, readback, learnt[0]))
+            found.append(search(here, name, alters, guess, NARROW_HALF, readback, slopes[0]))
         zero = {key: 0.0 for key in keys}
         mismatch = folder / "draws.txt"
         mismatch_file(mismatch, keys, draws + [zero] * (64 - len(draws)))

@@ -78,7 +78,7 @@ DECIDED_LEVEL = 0.85
 # the slope taken 15 % low (half, away from the read times learnt) and the
 # largest zero distance seen, 25 % up, added. Before any slope is learnt it
 # spans the search's reach.
-ESTIMATE_SUMS = (0.4, 0.2)
+ESTIMATE_SUM = 0.2
 LINEAR_READ = 0.15
 SLOPE_SAFETY = 0.85
 SLOPE_FLOOR = 20.0
@@ -162,9 +162,9 @@ def search_trial(corner, probes, sample_ns, step_ns):
         "  end",
         "  echo trial $&vm $&qv $&n3v $&n4v $&tclk $&tdec",
         f"  let d34 = v({probes.n3}) - v({probes.n4})",
-        *(f"  meas tran ye{index} find d34 when s34={level} rise={read}\n"
-          f"  meas tran te{index} when s34={level} rise={read}" for index, level in enumerate(ESTIMATE_SUMS)),
-        "  echo analog $&vm " + " ".join(f"$&ye{index} $&te{index}" for index in range(len(ESTIMATE_SUMS))),
+        f"  meas tran ye find d34 when s34={ESTIMATE_SUM} rise={read}",
+        f"  meas tran te when s34={ESTIMATE_SUM} rise={read}",
+        "  echo analog $&vm $&ye $&te",
     ])
 
 
@@ -172,35 +172,34 @@ def search_trial(corner, probes, sample_ns, step_ns):
 # Control section
 # ----------------------------------------------------------------------------
 
-def first_lines(trial, vdd, reach, bounds, full=FULL, step=STEP):
+def first_lines(trial, vdd, reach, slope, full=FULL, step=STEP):
     """The first trial at vd = centre, the windows that run from it toward the
     threshold, the full range if they do not find it, and the bisection.
 
-    reach (V) spans the first window unless one of the first trial's analog
-    reads, tried in order, is linear and its bound (a, b, low, high, margin)
-    gives d(n3 - n4)/dvd as a + b * te, halved outside low < te < high, and
-    the margin to add.
+    reach (V) spans the first window unless the first trial's analog read is
+    linear and slope = (a, b, low, high, margin) gives d(n3 - n4)/dvd as
+    a + b * te, halved outside low < te < high, and the margin to add.
     """
     threshold = vdd / 2
-    sized = "".join(f"""if (sized < 0.5) & (abs(ya{index}) < {LINEAR_READ})
-  let bound = {bound[0]:.6g} + {bound[1]:.6g} * ta{index}
-  if (ta{index} < {bound[2]:.6g}) | (ta{index} > {bound[3]:.6g})
+    sized = ""
+    if slope:
+        sized = f"""if abs(ya) < {LINEAR_READ}
+  let bound = {slope[0]:.6g} + {slope[1]:.6g} * ta
+  if (ta < {slope[2]:.6g}) | (ta > {slope[3]:.6g})
     let bound = bound / 2
   end
   if bound > {SLOPE_FLOOR}
-    let reach = abs(ya{index}) / bound + {bound[4]:.6g}
-    let sized = 1
+    let reach = abs(ya) / bound + {slope[4]:.6g}
   end
 end
-""" for index, bound in enumerate(bounds or []) if bound)
-    keep = "\n".join(f"let ya{index} = ye{index}\nlet ta{index} = te{index}" for index in range(len(ESTIMATE_SUMS)))
+"""
     return f"""let vm = centre
 {trial}
 let qa = qv
-{keep}
+let ya = ye
+let ta = te
 destroy all
 let reach = {reach:.6g}
-let sized = 0
 {sized}let count = ceil(ln(reach / {step}) / ln(2) - 1e-6)
 if count < 1
   let count = 1
@@ -268,21 +267,20 @@ while k < count
 end"""
 
 
-def search_control(corner, alters, readback, centre, reach, bounds=None, probes=CELL, sample_ns=SAMPLE_NS,
+def search_control(corner, alters, readback, centre, reach, slope=None, probes=CELL, sample_ns=SAMPLE_NS,
                    step_ns=MAX_STEP_NS, full=FULL, step=STEP):
     """Control section of one search that starts at vd = centre."""
     centre = full.low + round((centre - full.low) / step) * step
     centre = min(max(centre, full.low), full.high)
     # Vectors made while a transient's plot is current go with it at
     # 'destroy all', so every one the search keeps is made here first.
-    reads = [f"{name}{index}" for index in range(len(ESTIMATE_SUMS)) for name in ("ye", "te", "ya", "ta")]
-    kept = ["vm", "lo", "hi", "k", "qv", "qa", "qf", "qlo", "qhi", "reach", "sized", "bound", "count", "size", "near",
-            "far", "tries", "found", *reads]
+    kept = ["vm", "lo", "hi", "k", "qv", "ye", "te", "qa", "ya", "ta", "qf", "qlo", "qhi", "reach", "bound",
+            "count", "size", "near", "far", "tries", "found"]
     lines = [".control", "set numdgt=12", *alters, *(f"let {name} = 0" for name in kept),
              f"let centre = {centre:.12g}"]
     edge = CLOCK_DELAY_NS + (read_number(sample_ns) - 1) * 2 * HALF_PERIOD_NS
     lines += stop_lines(probes, DECIDED_LEVEL * corner.vdd, edge if edge > CLOCK_DELAY_NS else 0.0)
-    lines.append(first_lines(search_trial(corner, probes, sample_ns, step_ns), corner.vdd, reach, bounds, full,
+    lines.append(first_lines(search_trial(corner, probes, sample_ns, step_ns), corner.vdd, reach, slope, full,
                              step))
     lines += [*readback, "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -502,32 +500,14 @@ class Slope:
         return (SLOPE_SAFETY * min(slopes), 0.0, low, high, margin)
 
 
-class Reads:
-    """The slope of each analog read, in the order of ESTIMATE_SUMS."""
-
-    def __init__(self, near=SLOPE_NEAR):
-        self.levels = [Slope(near) for _ in ESTIMATE_SUMS]
-
-    def learn(self, rows, threshold):
-        """rows: 'analog' lines (vd, read, time, read, time, ...) of a finished search."""
-        for row in rows:
-            if len(row) != 1 + 2 * len(self.levels):
-                raise BenchError(f"analog line with {len(row)} values")
-        for index, level in enumerate(self.levels):
-            level.learn([[row[0], row[1 + 2 * index], row[2 + 2 * index]] for row in rows], threshold)
-
-    def bounds(self):
-        return [level.bound() for level in self.levels]
-
-
 # ----------------------------------------------------------------------------
 # Searches
 # ----------------------------------------------------------------------------
 
 def run_search(corner, name, alters, readback=None, force=0.0, reference=False, guess=0.0, reach=WIDE_REACH,
-               reads=None, counts=COUNTS, fine=False):
+               slope=None, counts=COUNTS, fine=False):
     """One search that starts at the offset guess (V) and reaches reach (V)
-    from it unless an analog read, with the slopes learnt, says less. force >
+    from it unless the analog read, with the slope learnt, says less. force >
     0 or < 0 searches a second read after a first read forced to 1 or 0;
     reference drops the pacer for a fixed short step, and fine takes the
     offset bench's own pacing."""
@@ -535,8 +515,8 @@ def run_search(corner, name, alters, readback=None, force=0.0, reference=False, 
     read = 2 if force else 1
     step = REFERENCE_STEP_NS if reference else MAX_STEP_NS
     sample = SAMPLE_NS + (read - 1) * 2 * HALF_PERIOD_NS
-    control = search_control(corner, alters, lines, -guess, reach, reads.bounds() if reads else None,
-                             sample_ns=sample, step_ns=step)
+    bound = slope.bound() if slope else None
+    control = search_control(corner, alters, lines, -guess, reach, bound, sample_ns=sample, step_ns=step)
     pacing = search_pacing(corner, fine)
 
     def deck(refine):
@@ -548,8 +528,8 @@ def run_search(corner, name, alters, readback=None, force=0.0, reference=False, 
         draw.check_readback(text, readback[1], readback[2])
     search = read_search(text, corner.vdd)
     count(search, text, counts)
-    if reads is not None and not reference and not force:
-        reads.learn(tagged(text, "analog"), -search.offset)
+    if slope is not None and not reference and not force:
+        slope.learn(tagged(text, "analog"), -search.offset)
     if search.widened:
         NOTES.append(f"{corner.folder.name} {name}: offset outside the window from {guess * 1e3:.3f} mV, "
                      f"searched over the full range")
@@ -663,15 +643,15 @@ def main():
     corner = corner_from_environment()
     cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
     divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
-    reads = Reads()
+    slope = Slope()
 
-    nominal = run_search(corner, "undrawn", [], reach=WIDE_REACH, reads=reads, fine=True)
+    nominal = run_search(corner, "undrawn", [], reach=WIDE_REACH, slope=slope, fine=True)
 
     pieces = input_pieces(cell_draw, corner.netlist, ("inp",))
     known = [draw.alter_line("xdut", name, model, KNOWN_SHIFT) for name, model in pieces]
     readback = draw.readback_lines("xdut", *pieces[0], KNOWN_SHIFT)
     shifted = run_search(corner, "known", known, readback, guess=nominal.offset - KNOWN_SHIFT, reach=NEAR_REACH,
-                         reads=reads, fine=True)
+                         slope=slope, fine=True)
     known_error = (shifted.offset - nominal.offset) + KNOWN_SHIFT
     if abs(known_error) > KNOWN_TOLERANCE:
         raise BenchError(f"a {KNOWN_SHIFT * 1e3:g} mV shift of the INP device reads "
@@ -690,7 +670,7 @@ def main():
         alters = cell_draw.alters(name, 0, "xdut", corner.netlist)
         readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
         found[name] = run_search(corner, name, alters, readback, guess=guess,
-                                 reach=max(PREDICTION_SIGMAS * sigma, NEAR_REACH), reads=reads, fine=True)
+                                 reach=max(PREDICTION_SIGMAS * sigma, NEAR_REACH), slope=slope, fine=True)
         predictor.learn(shifts[name], found[name].offset)
     offsets = [found[name].offset for name in DRAWS]
     decisions = [nominal.decision] + [found[name].decision for name in DRAWS]
@@ -701,9 +681,9 @@ def main():
     late, shift = late_decision(corner, cell_draw, divider_draw)
 
     after_one = run_search(corner, "after_one", [], force=FORCE, guess=nominal.offset, reach=NEAR_REACH,
-                           reads=reads, fine=True)
+                           slope=slope, fine=True)
     after_zero = run_search(corner, "after_zero", [], force=-FORCE, guess=nominal.offset, reach=NEAR_REACH,
-                            reads=reads, fine=True)
+                            slope=slope, fine=True)
 
     step_errors = []
     for name in REFERENCE_DRAWS:
@@ -711,7 +691,7 @@ def main():
         readback = cell_draw.readback(name, 0, "xdut", corner.netlist)
         paced = offsets[DRAWS.index(name)]
         reference = run_search(corner, f"{name}_reference", alters, readback, reference=True, guess=paced,
-                               reach=NEAR_REACH, reads=reads, fine=True)
+                               reach=NEAR_REACH, slope=slope, fine=True)
         step_errors.append(paced - reference.offset)
         print(f"{name}_reference_mv = {reference.offset * 1e3:.4f}")
 

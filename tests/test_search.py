@@ -25,10 +25,10 @@ STEP = offset.STEP
 # Searches of the ideal cell
 # ----------------------------------------------------------------------------
 
-def search(fake, threshold, guess, reach, reads=None, decides=True):
+def search(fake, threshold, guess, reach, slope=None, decides=True):
     cell, corner = fake
     cell["threshold"], cell["decides"] = threshold, decides
-    return offset.run_search(corner, "probe", [], guess=guess, reach=reach, reads=reads,
+    return offset.run_search(corner, "probe", [], guess=guess, reach=reach, slope=slope,
                              counts=dict.fromkeys(offset.COUNTS, 0))
 
 
@@ -40,11 +40,10 @@ def test_search_near_its_guess(fake, threshold):
 
 
 def test_analog_read_narrows_the_window(fake):
-    reads = offset.Reads()
-    for level in reads.levels:
-        level.samples = [(26.0 + time, 2e3) for time in range(0, 20, 2)]
+    slope = offset.Slope()
+    slope.samples = [(26.0 + time, 4e3) for time in range(0, 10, 2)]
     wide = search(fake, 1.03e-3, -1.06e-3, offset.WIDE_REACH)
-    narrow = search(fake, 1.03e-3, -1.06e-3, offset.WIDE_REACH, reads)
+    narrow = search(fake, 1.03e-3, -1.06e-3, offset.WIDE_REACH, slope)
     assert narrow.offset == wide.offset == pytest.approx(-1.03e-3, abs=STEP / 2)
     assert narrow.trials < wide.trials
 
@@ -75,7 +74,7 @@ def test_cell_that_never_decides_fails(fake):
 def test_model_search_on_its_own_grid(fake):
     cell, corner = fake
     cell["threshold"] = -3.11e-3
-    found = model.search(corner, "probe", [], 3.0e-3, model.NARROW_HALF, reads=offset.Reads(model.SLOPE_NEAR))
+    found = model.search(corner, "probe", [], 3.0e-3, model.NARROW_HALF, slope=offset.Slope(model.SLOPE_NEAR))
     assert found == pytest.approx(3.11e-3, abs=model.STEP / 2)
 
 
@@ -277,16 +276,6 @@ def test_margin_covers_the_zero_of_the_read_seen_away_from_the_threshold():
 def test_garbled_analog_line_fails():
     with pytest.raises(BenchError, match="2 values"):
         offset.Slope().learn([[0.1e-3, 0.05]], 0.0)
-    with pytest.raises(BenchError, match="3 values"):
-        offset.Reads().learn([[0.1e-3, 0.05, 9e-8]], 0.0)
-
-
-def test_reads_keep_each_level_apart():
-    reads = offset.Reads()
-    reads.learn([[0.1e-3, 0.08, 9.5e-8, 0.05, 9e-8]], 0.0)
-    (first, *_), (second, *_) = reads.bounds()
-    assert first == pytest.approx(800 * offset.SLOPE_SAFETY)
-    assert second == pytest.approx(500 * offset.SLOPE_SAFETY)
 
 
 # ----------------------------------------------------------------------------
