@@ -70,22 +70,19 @@ DECIDED_LEVEL = 0.85
 
 # First window
 # n3 - n4, read when n3 + n4 first reaches 0.2 V, is nearly linear in vd
-# within about 0.25 mV of the threshold. At slow it crosses zero within about
-# 0.012 mV of the threshold, at typ up to 0.07 mV away. Its slope, 0.15 to
-# 1.4 V/mV at slow, grows with the time of that read. The searches learn the
-# slope and the zero's distance from their own trials as they go, and the
-# first window spans the distance that the first trial's read gives, with
-# the slope taken 15 % low (half, away from the read times learnt) and the
-# largest zero distance seen, 25 % up, added. Before any slope is learnt it
-# spans the search's reach.
+# within about 0.25 mV of the threshold. Its zero lies within 0.012 mV of the
+# threshold at slow, and up to 0.1 mV at typ and 0.3 mV at fast. Its slope,
+# 0.15 to 1.4 V/mV at slow, grows with the time of that read, and the
+# searches learn it from their own trials as they go. The first window spans
+# the distance that the first trial's read gives, plus one step, or else the
+# search's reach. A window that falls short costs two trials more, which on
+# the whole is cheaper than any margin for the zero.
 ESTIMATE_SUM = 0.2
 LINEAR_READ = 0.15
-SLOPE_SAFETY = 0.85
 SLOPE_FLOOR = 20.0
 REACH_MARGIN = STEP
 SLOPE_NEAR = (0.025e-3, 0.2e-3)
 SLOPE_SPAN_NS = 3
-ZERO_SAFETY = 1.25
 
 
 # ----------------------------------------------------------------------------
@@ -177,8 +174,8 @@ def first_lines(trial, vdd, reach, slope, full=FULL, step=STEP):
     threshold, the full range if they do not find it, and the bisection.
 
     reach (V) spans the first window unless the first trial's analog read is
-    linear and slope = (a, b, low, high, margin) gives d(n3 - n4)/dvd as
-    a + b * te, halved outside low < te < high, and the margin to add.
+    linear and slope = (a, b, low, high) gives d(n3 - n4)/dvd as a + b * te,
+    halved outside low < te < high.
     """
     threshold = vdd / 2
     sized = ""
@@ -189,7 +186,7 @@ def first_lines(trial, vdd, reach, slope, full=FULL, step=STEP):
     let bound = bound / 2
   end
   if bound > {SLOPE_FLOOR}
-    let reach = abs(ya) / bound + {slope[4]:.6g}
+    let reach = abs(ya) / bound + {REACH_MARGIN}
   end
 end
 """
@@ -459,13 +456,12 @@ def print_counts(counts=COUNTS, cpu=True):
 # ----------------------------------------------------------------------------
 
 class Slope:
-    """d(n3 - n4)/dvd at the analog read against the read's time, and how far
-    the read's zero sits from the threshold, learnt from finished searches."""
+    """d(n3 - n4)/dvd at the analog read against the read's time, learnt
+    from the trials of finished searches near their threshold."""
 
     def __init__(self, near=SLOPE_NEAR):
         self.near = near
         self.samples = []
-        self.zeros = []
 
     def learn(self, rows, threshold):
         """rows: 'analog' lines (vd, read, time) of a search whose threshold is known."""
@@ -476,28 +472,21 @@ class Slope:
             distance = vd - threshold
             if self.near[0] <= abs(distance) <= self.near[1] and abs(read) < LINEAR_READ and read * distance > 0:
                 self.samples.append((time * 1e9, read / distance))
-        points = sorted((vd, read) for vd, read, _ in rows)
-        zeros = [low - low_read * (high - low) / (high_read - low_read)
-                 for (low, low_read), (high, high_read) in zip(points, points[1:]) if low_read < 0 <= high_read]
-        if len(zeros) == 1:
-            self.zeros.append(abs(zeros[0] - threshold))
 
     def bound(self):
-        """(a, b, low, high, margin): the slope a + b * time (V/V, time in s)
-        taken for the first window, halved for a read time outside low to
-        high, and the margin (V) added to the distance; None before any
-        sample. The line is fitted once the samples span 10 ns of read time,
-        and is the least slope seen before."""
+        """(a, b, low, high): the slope a + b * time (V/V, time in s) taken for
+        the first window, halved for a read time outside low to high; None
+        before any sample. The line is fitted once the samples span 10 ns of
+        read time, and is the least slope seen before."""
         if not self.samples:
             return None
         times, slopes = zip(*self.samples)
         low, high = (min(times) - SLOPE_SPAN_NS) * 1e-9, (max(times) + SLOPE_SPAN_NS) * 1e-9
-        margin = max([REACH_MARGIN] + [ZERO_SAFETY * zero for zero in self.zeros])
         if len(slopes) >= 4 and max(times) - min(times) >= 10:
             per_ns, at_zero = np.polyfit(times, slopes, 1)
             if per_ns > 0:
-                return (SLOPE_SAFETY * at_zero, SLOPE_SAFETY * per_ns * 1e9, low, high, margin)
-        return (SLOPE_SAFETY * min(slopes), 0.0, low, high, margin)
+                return (at_zero, per_ns * 1e9, low, high)
+        return (min(slopes), 0.0, low, high)
 
 
 # ----------------------------------------------------------------------------

@@ -247,11 +247,10 @@ def test_slope_follows_a_straight_line_of_its_samples():
     for time in (80e-9, 90e-9, 100e-9, 110e-9):
         value = 10.0 * (time * 1e9 - 40)
         slope.learn([[0.1e-3, value * 0.1e-3, time]], 0.0)
-    at_zero, per_second, low, high, margin = slope.bound()
-    assert at_zero == pytest.approx(-400 * offset.SLOPE_SAFETY)
-    assert per_second == pytest.approx(10e9 * offset.SLOPE_SAFETY)
+    at_zero, per_second, low, high = slope.bound()
+    assert at_zero == pytest.approx(-400)
+    assert per_second == pytest.approx(10e9)
     assert (low, high) == (pytest.approx(77e-9), pytest.approx(113e-9))
-    assert margin == offset.REACH_MARGIN
 
 
 def test_slope_keeps_only_trials_near_the_threshold_on_their_own_side():
@@ -259,18 +258,7 @@ def test_slope_keeps_only_trials_near_the_threshold_on_their_own_side():
     slope.learn([[1e-3, 0.05, 9e-8], [0.01e-3, 0.005, 9e-8], [0.1e-3, 0.4, 9e-8], [0.1e-3, -0.01, 9e-8]], 0.0)
     assert slope.bound() is None
     slope.learn([[-0.1e-3, -0.05, 9e-8], [0.05e-3, 0.04, 9.1e-8]], 0.0)
-    assert slope.bound()[:4] == (pytest.approx(500.0 * offset.SLOPE_SAFETY), 0.0, pytest.approx(87e-9),
-                                 pytest.approx(94e-9))
-
-
-def test_margin_covers_the_zero_of_the_read_seen_away_from_the_threshold():
-    slope = offset.Slope()
-    rows = [[-0.3e-3, -0.1, 9e-8], [-0.2e-3, -0.05, 9e-8], [-0.1e-3, 0.0, 9e-8], [0.1e-3, 0.1, 9e-8]]
-    slope.learn(rows, -0.05e-3)
-    assert slope.zeros == [pytest.approx(0.05e-3)]
-    assert slope.bound()[4] == pytest.approx(offset.ZERO_SAFETY * 0.05e-3)
-    slope.learn([[0.1e-3, 0.05, 9e-8]], 0.0)
-    assert len(slope.zeros) == 1
+    assert slope.bound() == (pytest.approx(500.0), 0.0, pytest.approx(87e-9), pytest.approx(94e-9))
 
 
 def test_garbled_analog_line_fails():
