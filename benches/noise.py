@@ -16,6 +16,7 @@ The input-referred density is weighted by the integrator's window,
 import dataclasses
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -197,6 +198,9 @@ def main():
     print(f"window_ns = {window * 1e9:.2f}")
     print(f"decision_common_v = {common:.4f}")
     print(f"gm_id = {gm_id:.2f}")
+    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("trials = 2")
+    print(f"cpu_s = {total.ru_utime + total.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
