@@ -531,13 +531,17 @@ def run_search(corner, name, alters, readback=None, force=0.0, reference=False, 
 
 # Each feature is a mirror pair's threshold difference, (model, gate, one end)
 # of the device and of its image. The input pair, the stage-2 inputs and the
-# stage-2 PMOS pair carry almost all of a draw's offset.
+# stage-2 PMOS pair carry almost all of a draw's offset. The stage-2 pairs
+# also enter times the input pair's common shift, which sets the pair's
+# current and so the gain that divides their offset; at typ and fast this
+# halves the error of the first estimate.
 FEATURES = (
     (("sg13_lv_nmos", "inp", "n1"), ("sg13_lv_nmos", "inn", "n2")),
     (("sg13_lv_nmos", "n1", "n3"), ("sg13_lv_nmos", "n2", "n4")),
     (("sg13_lv_pmos", "n4", "n3"), ("sg13_lv_pmos", "n3", "n4")),
 )
 PRIOR_SENSITIVITY = 0.2
+PRIOR_PRODUCT = 0.01
 PRIOR_OFFSET = 0.1e-3
 PRIOR_INPUT = 0.02
 MISFIT = 0.08e-3
@@ -559,17 +563,20 @@ def feature_keys(keys):
 
 class Predictor:
     """Offset of a draw from its threshold shifts, a linear fit that learns
-    from every draw searched before it."""
+    from every draw searched before it. Shifts enter in mV."""
 
     def __init__(self, keys, nominal, input_sensitivity):
         self.pairs = feature_keys(keys)
-        mean = np.array([nominal / 1e-3, input_sensitivity] + [0.0] * (len(self.pairs) - 1))
-        deviation = [PRIOR_OFFSET / 1e-3, PRIOR_INPUT] + [PRIOR_SENSITIVITY] * (len(self.pairs) - 1)
+        others = len(self.pairs) - 1
+        mean = np.array([nominal / 1e-3, input_sensitivity] + [0.0] * (2 * others))
+        deviation = [PRIOR_OFFSET / 1e-3, PRIOR_INPUT] + [PRIOR_SENSITIVITY] * others + [PRIOR_PRODUCT] * others
         self.precision = np.diag(1 / np.square(deviation))
         self.weighted = self.precision @ mean
 
     def features(self, shifts):
-        return np.array([1.0] + [(shifts[first] - shifts[second]) / 1e-3 for first, second in self.pairs])
+        differences = [(shifts[first] - shifts[second]) / 1e-3 for first, second in self.pairs]
+        common = sum(shifts[key] for key in self.pairs[0]) / 1e-3
+        return np.array([1.0, *differences, *(common * value for value in differences[1:])])
 
     def predict(self, shifts):
         """(offset, sigma) in volts."""

@@ -273,15 +273,18 @@ def test_garbled_analog_line_fails():
 def test_predictor_learns_the_stage_two_sensitivities():
     cell_draw = draw.CellDraw(cellbench.SCHEMATIC, "sk_bitcell")
     keys = list(cell_draw.devices)
-    pairs = offset.feature_keys(keys)
-    law = (0.2e-3, -1.0, 0.07, -0.09)
+    (a, b), (c, d), (g, h) = offset.feature_keys(keys)
+    law = (0.2e-3, -1.0, 0.07, -0.09, 0.0005e3, -0.0003e3)
 
     def truth(shifts):
-        return law[0] + sum(s * (shifts[a] - shifts[b]) for s, (a, b) in zip(law[1:], pairs))
+        common = shifts[a] + shifts[b]
+        stage2 = [shifts[c] - shifts[d], shifts[g] - shifts[h]]
+        return (law[0] + law[1] * (shifts[a] - shifts[b]) + sum(s * v for s, v in zip(law[2:4], stage2))
+                + sum(s * common * v for s, v in zip(law[4:], stage2)))
 
     predictor = offset.Predictor(keys, law[0], law[1])
     first_sigma = predictor.predict(cell_draw.shifts("probe00", 0))[1]
-    for number in range(1, 13):
+    for number in range(1, 16):
         shifts = cell_draw.shifts(f"probe{number:02d}", 0)
         predictor.learn(shifts, truth(shifts))
     shifts = cell_draw.shifts("probe99", 0)
