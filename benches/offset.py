@@ -58,7 +58,7 @@ FORCE = 0.25
 # ends read 0 and 1 ends in the same grid cell as the full bisection.
 WIDE_REACH = 1.6e-3
 NEAR_REACH = 0.2e-3
-PREDICTION_SIGMAS = 3
+PREDICTION_SIGMAS = 2
 MAX_WINDOWS = 4
 
 # Trial end
