@@ -165,3 +165,69 @@ CI's run of `.ci/run` on a clean clone of commit 5dc24ae took 89 minutes against
 Cause: the benches add to about 6 hours of one thread, so the 8 cores of this machine need at least 45 minutes even with perfect sharing. The macro bench at slow, whose 9 segments follow one another, took 75 minutes of wall time by itself (3990.4 s transient CPU, 124,716 Newton iterations), and the model bench and the planted faults run after it or beside it.
 
 Attempts: the macro's edge step of 0.15 ns in place of 0.1 ns (kept, 11,426 to 10,421 Newton iterations on one segment of eight cycles at typ) and a decision window keyed to nodes 3 and 4 (dropped, 12,358); the model bench cut by the cell's symmetry and narrow search windows; the three configurations run side by side. Fix: none within the present benches. The aim stands in signoff/pending as ci_time.
+
+## 19 Offset searches over their budget
+
+The offset bench at slow took 951 s of CPU on commit 73ca8df against its budget of 300 s (`signoff sim signoff/sanctum_key.toml offset --corner slow`, extracted). Its 45 searches each bisected the whole +-102.4 mV range in 16 trials, every trial ran to 425 ns although the cell decides within 60 to 260 ns, and each of the two searches with a fixed 0.1 ns step cost about 99 s (142,372 Newton iterations, 68,224 time points), the cost of nine paced searches. The column's two searches on the 64-cell column took 16 trials of about 20 s each, and the model bench at typ 769 s.
+
+Fix: each search starts with one trial at a first estimate, and that trial is one end of a window of 2^n grid steps toward the threshold, doubled from its far end where that end reads the same. The windows lie on the old grid, so the final cell is the one that the full bisection gives, and the end trials must still read 0 and 1. The window's length comes from n3 - n4 read when n3 + n4 first reaches 0.2 V, whose slope against vd the bench learns from its own finished trials. The 40 draws start from a fit that learns as draws finish (input pair, stage-2 pairs, and stage-2 pairs times the pair's common shift), the references from the paced result of the same draw, and the column's cells from the isolated cell. A trial ends once n3 or n4 passes 0.85 VDD, and the operating point goes straight to gmin stepping (`noopiter`), which gives the same point in 109 iterations instead of 210. The attempts that were dropped are listed in the table below (outside sign-off unless named).
+
+| Attempt | Counts | Result |
+|---|---|---|
+| Cosine pacer beside each sine | one trial 1,496 to 1,478 iterations | no gain, dropped |
+| .nodeset of every node | operating point 210 to 11 iterations | the point moved by up to 0.13 mV on the clock-gate nodes, dropped |
+| Two short estimate trials, then a centred window | mc01 10,013 against 10,076 iterations | a short trial costs 0.8 of a full one, dropped |
+| Centred windows of 3 sigma from the draw fit alone | slow 282 trials, 434,305 iterations | first-trial windows took 230 trials, 339,653 iterations |
+| Window margin of 1.25 times the read's zero distance | offset typ 285 trials, model typ 374 s | the read's zero sits up to 0.3 mV off the threshold at fast and inflated every window, dropped |
+| Second read at n3 + n4 = 0.4 V | fast 330 to 364 trials | reverted |
+| Model searches on a fixed 0.05 mV grid | model typ 302 s | offset_drift 0.7692 to 0.8326 mV and intra_hd 0.397 to 0.518 %, because S was quantised differently; the grid now holds each search's start, and every model figure is unchanged |
+
+Result: offset 255 / 156 to 196 / 180 to 237 s of CPU at slow / typ / fast, column_offset 217 to 227 / 183 / 176 s, model 169 / 302 to 374 / 134 s, layout_offset under 9 s a corner (`signoff sim` on each bench and corner, extracted, on a shared machine). Every row figure is unchanged, except offset_nominal and the layout offset at fast, 0.2125 to 0.1875 mV: in the run of 73ca8df those searches had stopped at about 46.7 ns in the latch after the decision and were run again with halved steps, and the trials now end before that point.
+
+## 20 Step control on its bound at slow
+
+The offset bench at slow printed step_error_mv = 0.1000 against the 0.1 mV of row step_control on commits 5dc24ae and 73ca8df (mc01 and mc02 read 14.4749 and -4.2500 mV paced, 14.3750 and -4.1625 mV with the fixed 0.1 ns step). The attempts on mc01 and mc02 at slow are given in the table below.
+
+| Attempt | mc01 / mc02 (mV) | Newton iterations | Result |
+|---|---|---|---|
+| integration 0.75 ns and approach 0.6 ns | 14.4749 / -4.2500 | 10,948 / 13,900 | unchanged, dropped |
+| every paced step halved | 14.4375 / -4.2000 | 16,911 / 22,065 | dropped for its cost |
+| the edge step halved | 14.4375 / -4.1875 | 11,584 / 13,957 | dropped for its cost |
+| 0.0375 ns from 21.8 to 23.5 ns, the cell's own clock edge | 14.4249 / -4.1875 | 10,976 / 13,394 | kept |
+| 0.0375 ns from 22.0 to 23.0 ns | 14.4124 / -4.1750 | 10,867 / 13,637 | dropped, mc01 two grid steps off the converged value |
+
+Cause: at slow the clock edge's coupling into nodes 1 and 2 of the drawn cell is integrated over the edge, so the edge step, not the integration or approach step, sets the error (entry 12). A 0.05 ns reference reads 14.4375 / -4.2000 mV, as the search with every step halved does, so the remaining difference is mostly the 0.1 ns reference's own step error. Fix: the offset bench's own searches at slow take 0.0375 ns while the cell's clock rises. step_error_mv at slow is now 0.0499 mV; the macro's pacing and the classification trials are not changed by it.
+
+## 21 Power-down deck over its budget
+
+The pd deck took 817 s in CI on 73ca8df against 1 minute. A copy with `rusage all` at fast (12,727 equations, the macro with PD asserted) took 742 time points, 3,211 Newton iterations and 459.7 s of transient analysis, of which 331.0 s was the Sparse solver's factoring and 100.6 s device loading. Each of the 14 clock edges cost 31 to 44 points.
+
+| Attempt | Points | Iterations | CPU | vdda_na / vdd_na |
+|---|---|---|---|---|
+| as on 73ca8df (8 us) | 742 | 3,211 | 503.9 s | 4.96741 / 12.7411 |
+| KLU | 742 | 3,211 | 87.4 s | unchanged |
+| KLU, steps up to 1 us | 643 | 2,978 | 99.8 s | 4.96741 / 12.7413 |
+| KLU, reltol 1e-3 | 428 | 1,327 | | 4.96741 / 18.27, dropped |
+| KLU, 1 us steps, two periods averaged | 284 | 1,292 | 50.5 s | 4.96741 / 12.7414 |
+| as above with itl4=40 | 284 | 1,292 | 48.8 s | unchanged, dropped |
+| KLU, 1 us steps, one settling and one averaged period | 194 | 870 | 35.5 s | 4.96741 / 12.7414, kept |
+
+In the 8 us runs every period from 1 to 8 us gave the same means to five digits, so one averaged period judges the same current. reltol stays at 1e-4 because it sets the steps through each clock edge and so the charge that VDD delivers there (1e-3 raised vdd_na by 43 %, 1e-5 moved it by 0.8 %). `signoff sim signoff/sanctum_key.toml pd --corner fast` now takes 33 s, and the planted fault divider_on_vdda still reads 2430.6 nA.
+
+## 22 Averager flow over its budget
+
+The flow of sk_averager took 911.6 s of CPU on two threads against 10 minutes, 689 s of it in detailed routing, whose first pass left 1,327 violations, most of them on Metal2 at pin access. One thread gave the same violations in 702.7 s of routing. The attempts, each a whole flow on one thread, are given in the table below. Every run ended with no violation and with non-negative slack at slow and fast.
+
+| Run | Setting | CPU | First-pass violations |
+|---|---|---|---|
+| f1 | cell padding 2 / 1 sites | 520 s | 954 |
+| f2 | utilization 30 %, density 0.45 | 635 s | 1,234 |
+| f3 | padding 4 / 2 | 493 s | 978 |
+| f4 | padding 2 / 1, Metal2 adjustment 0.5 | 381 s | 885 |
+| f5 | padding 2 / 1, utilization 50 % | 665 s | 1,415 |
+| f6 | padding 2 / 1, Metal2 0.7, Metal3 0.5 | 363 s | 641 |
+| f7 | padding 2 / 1, Metal2 0.6 | 388 s | 678 |
+| f8 | padding 2 / 1, Metal2 0.8, Metal3 0.6 (kept) | 329 s | 590 |
+| f9 | no padding, Metal2 0.7, Metal3 0.5 | 520 s | 726 |
+
+Fix: run f8's settings. `signoff sim signoff/sanctum_key.toml flow` then took 5.2 minutes of CPU and 3.3 minutes of wall time on two threads. Setup slack fell from 247.26 to 44.32 ns because bit_in is now timed against the falling edge that captures it (design review R3-3), not because of these settings (f1 with the old constraints gave 246.81 ns).
