@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows,
                        run_paced, tagged, trial_circuit)
 from offset import DIVIDER, SCHEMATIC, read_trials, trial_lines
-from segments import Source, Transient, average, crossing, maximum, run_transient, value_at
+from segments import Source, Transient, average, crossing, crossings, maximum, run_transient, value_at
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
@@ -37,6 +37,9 @@ SAMPLE_BEFORE_FALL = 0.005
 SUPPLY_TOLERANCE = 0.01
 VCM_TOLERANCE = 1e-3
 STRAY_FRACTION = 0.3
+# The controller captures BIT on the falling edge at which it moves ADDR, so
+# BIT must still hold the read 0.1 ns after CLK falls through half VDD.
+HOLD_AFTER_FALL = 0.0001
 
 # Transient
 # The header, the shifters and every SR latch power up within the first tens
@@ -200,7 +203,8 @@ def macro_transient(corner, schedule, alters, readback):
     sources = [clock_source(schedule, level),
                Source("vpd", "pdin", [(0.0, level), (PD_RELEASE * 1e-6, level), ((PD_RELEASE + EDGE) * 1e-6, 0.0)]),
                *address_sources(schedule, level)]
-    keep = ["time", "v(bit)", "v(pd)", "v(xdut.vcm)", "v(xdut.vdda_sw)", "i(vdda)", "i(vdd)"]
+    keep = ["time", "v(bit)", "v(clk)", "v(pd)", "v(xdut.vcm)", "v(xdut.vdda_sw)", "i(vdda)", "i(vdd)"]
+    keep += [f"v(addr{bit})" for bit in range(6)]
     keep += [f"v(xdut.clkc{cell})" for cell in range(CELLS)]
     keep += [f"v({cell_path(cell)}.{node})" for cell in range(CELLS) for node in ("n3", "n4")]
     return Transient(corner.folder, "macro", body, sources, macro_windows(schedule),
@@ -245,6 +249,8 @@ def measures(waves, schedule, vdd, vdd_logic):
         at[f"down{number}"] = value_at(time, waves[f"v({cell_path(cell)}.n4)"], sample)
         at[f"pulse{number}"] = maximum(time, waves[f"v(xdut.clkc{cell})"], schedule.fall(edge - 1) * 1e-6,
                                        (schedule.fall(edge) + 0.1) * 1e-6)
+    for number, held in enumerate(held_bits(waves, schedule, vdd_logic)):
+        at[f"hold{number}"] = held
     for cell in range(CELLS):
         number = schedule.order.index(cell)
         edge = schedule.read_edge(number)
@@ -269,6 +275,77 @@ def measures(waves, schedule, vdd, vdd_logic):
     at["ivdd"] = average(time, waves["i(vdd)"], *window)
     at["pdrelease"] = crossing(time, waves["v(pd)"], vdd_logic / 2, 0.0, rising=False)
     return at
+
+
+# ----------------------------------------------------------------------------
+# BIT window
+# ----------------------------------------------------------------------------
+# Every time is a crossing of half the logic supply at the bench's nets clk,
+# addr0 to addr5 and bit, which are the macro's own pins.
+
+@dataclass
+class BitWindow:
+    address: list     # first ADDR crossing of a change to the first BIT crossing after it (s)
+    clock: list       # CLK rising crossing to the last BIT crossing before the read's sample (s)
+
+
+def pin_edge(time, wave, level, corner, rising):
+    """Crossing of a pin after its source corner (us), in s; fails if there is none within 0.1 us."""
+    moment = crossing(time, wave, level, corner * 1e-6, rising)
+    if moment is None or moment > (corner + 0.1) * 1e-6:
+        raise BenchError(f"no {'rising' if rising else 'falling'} pin crossing within 0.1 us of {corner:.4f} us")
+    return moment
+
+
+def held_bits(waves, schedule, vdd_logic):
+    """BIT of every read just after the falling edge that captures it (V)."""
+    time, clock = waves.time, waves["v(clk)"]
+    held = []
+    for number in range(CELLS):
+        fall = pin_edge(time, clock, vdd_logic / 2, schedule.fall(schedule.read_edge(number)), rising=False)
+        held.append(value_at(time, waves["v(bit)"], fall + HOLD_AFTER_FALL * 1e-6))
+    return held
+
+
+def bit_window(waves, schedule, vdd_logic):
+    """ADDR-to-BIT and CLK-to-BIT delays of every read.
+
+    An address change is timed from the first of its moving ADDR pins to
+    cross half VDD to BIT's first crossing after it, up to the next rising
+    crossing of CLK; a change that leaves BIT where it was (the new cell holds
+    the bit the old one read) is not timed. A read is timed from CLK's rising
+    crossing to BIT's last crossing before the read's sample, 5 ns before CLK
+    falls; a read whose BIT was already right before the edge is not timed.
+    """
+    time, level = waves.time, vdd_logic / 2
+    clock, bit = waves["v(clk)"], waves["v(bit)"]
+    addresses = [waves[f"v(addr{index})"] for index in range(6)]
+    window = BitWindow([], [])
+    for number in range(CELLS):
+        edge = schedule.read_edge(number)
+        rise = pin_edge(time, clock, level, schedule.rises[edge], rising=True)
+        sample = (schedule.fall(edge) - SAMPLE_BEFORE_FALL) * 1e-6
+        moved = crossings(time, bit, level, rise, sample)
+        if moved:
+            window.clock.append(moved[-1] - rise)
+        if number == 0:
+            continue
+
+        # Address change at the fall before this read
+        corner = schedule.fall(edge - 1) + ADDRESS_DELAY
+        old, new = schedule.order[number - 1], schedule.order[number]
+        starts = [pin_edge(time, addresses[index], level, corner, rising=bool((new >> index) & 1))
+                  for index in range(6) if ((old ^ new) >> index) & 1]
+        if not starts:
+            raise BenchError(f"read {number} repeats the address of the read before it")
+        changed = crossings(time, bit, level, min(starts), rise)
+        if changed:
+            window.address.append(changed[0] - min(starts))
+    if not window.address:
+        raise BenchError("no address change moved BIT, so ADDR to BIT was not timed")
+    if not window.clock:
+        raise BenchError("no read moved BIT after CLK rose, so CLK to BIT was not timed")
+    return window
 
 
 # ----------------------------------------------------------------------------
@@ -321,6 +398,9 @@ def judge(at, schedule, signs, vdd, vdd_logic, table=None):
         bit = required(at, f"bit{number}") > vdd_logic / 2
         if bit != (up > down):
             raise BenchError(f"read {number} (cell {cell}): BIT differs from the cell's decision")
+        if (required(at, f"hold{number}") > vdd_logic / 2) != bit:
+            raise BenchError(f"read {number} (cell {cell}): BIT has changed {HOLD_AFTER_FALL * 1e3:g} ns "
+                             "after the falling edge that captures it")
         reads += 1
         if signs[cell]:
             judged += 1
@@ -377,6 +457,7 @@ def main():
     table = []
     result = judge(measures(waves, schedule, corner.vdd, corner.vdd_logic), schedule, signs,
                    corner.vdd, corner.vdd_logic, table)
+    window = bit_window(waves, schedule, corner.vdd_logic)
     (corner.folder / "reads.txt").write_text(
         "read cell  offset       bit  verdict\n" + "\n".join(table) + "\n")
     if result.reads != CELLS:
@@ -390,6 +471,12 @@ def main():
     print(f"active_vdda_ua = {result.vdda_current * 1e6:.4f}")
     print(f"active_vdd_ua = {result.vdd_current * 1e6:.4f}")
     print(f"active_ua = {(result.vdda_current + result.vdd_current) * 1e6:.4f}")
+    print(f"addr_to_bit_min_ns = {min(window.address) * 1e9:.3f}")
+    print(f"addr_to_bit_max_ns = {max(window.address) * 1e9:.3f}")
+    print(f"addr_to_bit_changes = {len(window.address)}")
+    print(f"clk_to_bit_min_ns = {min(window.clock) * 1e9:.3f}")
+    print(f"clk_to_bit_max_ns = {max(window.clock) * 1e9:.3f}")
+    print(f"clk_to_bit_reads = {len(window.clock)}")
     print(f"transient_cpu_s = {statistics.cpu_s:.1f}")
     print(f"newton_iterations = {statistics.iterations}")
     print(f"time_points = {statistics.points}")

@@ -314,6 +314,15 @@ def crossing(time, wave, level, after, rising=True):
     return None
 
 
+def crossings(time, wave, level, begin, end):
+    """Every time in (begin, end) at which the wave crosses level, either way."""
+    above = wave >= level
+    steps = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1, v0, v1 = time[steps], time[steps + 1], wave[steps], wave[steps + 1]
+    moments = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return [float(moment) for moment in moments if begin < moment < end]
+
+
 def maximum(time, wave, begin, end):
     inside = (time >= begin) & (time <= end)
     if not inside.any():

@@ -16,6 +16,7 @@ import cellbench  # noqa: E402
 import macro  # noqa: E402
 import noise  # noqa: E402
 import offset  # noqa: E402
+import segments  # noqa: E402
 from cellbench import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -241,7 +242,8 @@ def run_log(schedule, signs, wrong_cell=None, stray_cell=None, glitch_edge=None,
         one = signs[cell] >= 0
         if cell == wrong_cell:
             one = not one
-        lines += [f"bit{number} = {vdd if one else 0.0}", f"up{number} = {vdd if one else 0.0}",
+        lines += [f"bit{number} = {vdd if one else 0.0}", f"hold{number} = {vdd if one else 0.0}",
+                  f"up{number} = {vdd if one else 0.0}",
                   f"down{number} = {0.0 if one else vdd}", f"pulse{number} = {vdd}"]
     for cell in range(64):
         lines += [f"before{cell} = {0.5 if cell == stray_cell else 0.01}", f"after{cell} = 0.01"]
@@ -301,6 +303,122 @@ def test_judge_fails_on_unresolved_read():
     at["up5"], at["down5"] = 0.6, 0.5
     with pytest.raises(BenchError, match="not resolved"):
         macro.judge(at, schedule, SIGNS, VDD, VDD)
+
+
+def test_judge_fails_when_bit_moves_before_capture():
+    schedule = macro.make_schedule(SIGNS)
+    at = run_log(schedule, SIGNS)
+    at["hold7"] = VDD - at["hold7"]
+    with pytest.raises(BenchError, match="read 7 .*after the falling edge"):
+        macro.judge(at, schedule, SIGNS, VDD, VDD)
+
+
+# ----------------------------------------------------------------------------
+# BIT window
+# ----------------------------------------------------------------------------
+
+RAMP = 1e-9
+
+
+def ramp_points(points, moment, value):
+    """Move a PWL to value with its half-way crossing at moment (s)."""
+    before = points[-1][1]
+    points += [(moment - RAMP / 2, before), (moment + RAMP / 2, value)]
+
+
+def pin_waves(schedule, address_delays, clock_delays, stored=None):
+    """Pins of a macro run with a known BIT window.
+
+    CLK crosses half VDD 1 ns after each source corner and ADDR 1.1 ns after
+    its own. Read n's address change moves BIT address_delays[n] after ADDR
+    crosses and its decision clock_delays[n] after CLK rises (None: BIT stays).
+    """
+    ns = 1e-9
+    clock, bit, addresses = [(0.0, 0.0)], [(0.0, 0.0)], [[(0.0, 0.0)] for _ in range(6)]
+    for rise in schedule.rises:
+        ramp_points(clock, rise * 1e-6 + ns, VDD)
+        ramp_points(clock, (rise + macro.PERIOD / 2) * 1e-6 + ns, 0.0)
+    for bit_index in range(6):
+        addresses[bit_index][0] = (0.0, VDD * ((schedule.order[0] >> bit_index) & 1))
+    value = 0.0
+    for number in range(macro.CELLS):
+        edge = schedule.read_edge(number)
+        if number:
+            change = (schedule.fall(edge - 1) + macro.ADDRESS_DELAY) * 1e-6 + ns
+            for bit_index in range(6):
+                new = VDD * ((schedule.order[number] >> bit_index) & 1)
+                if new != addresses[bit_index][-1][1]:
+                    ramp_points(addresses[bit_index], change, new)
+            if address_delays[number] is not None:
+                value = VDD - value
+                ramp_points(bit, change + address_delays[number], value)
+        if clock_delays[number] is not None:
+            value = VDD - value
+            ramp_points(bit, schedule.rises[edge] * 1e-6 + ns + clock_delays[number], value)
+    end = (schedule.stop + 0.1) * 1e-6
+    signals = {"v(clk)": clock, "v(bit)": bit, **{f"v(addr{k})": points for k, points in enumerate(addresses)}}
+    time = np.unique(np.concatenate([[0.0, end], *[[t for t, _ in points] for points in signals.values()]]))
+    vectors = {name: np.interp(time, *zip(*(points + [(end, points[-1][1])]))) for name, points in signals.items()}
+    return segments.Waveforms(time, vectors)
+
+
+def window_case(long_first):
+    """Delays of a run in which one read is slow and one fast, in either order."""
+    address = [None] + [1.5e-9 if number % 3 else None for number in range(1, macro.CELLS)]
+    clock = [60e-9 if number % 2 else None for number in range(macro.CELLS)]
+    slow, fast = (4, 40) if long_first else (40, 4)
+    address[slow], address[fast] = 2.75e-9, 0.6e-9
+    clock[slow + 1], clock[fast + 1] = 262e-9, 21e-9
+    return address, clock
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_bit_window_known_answer(long_first):
+    schedule = macro.make_schedule(SIGNS)
+    address, clock = window_case(long_first)
+    window = macro.bit_window(pin_waves(schedule, address, clock), schedule, VDD)
+    assert min(window.address) == pytest.approx(0.6e-9, abs=1e-13)
+    assert max(window.address) == pytest.approx(2.75e-9, abs=1e-13)
+    assert len(window.address) == sum(delay is not None for delay in address)
+    assert min(window.clock) == pytest.approx(21e-9, abs=1e-13)
+    assert max(window.clock) == pytest.approx(262e-9, abs=1e-13)
+    assert len(window.clock) == sum(delay is not None for delay in clock)
+
+
+def test_bit_held_after_the_capture_edge():
+    schedule = macro.make_schedule(SIGNS)
+    address, clock = window_case(True)
+    address[9] = 0.05e-9 - 0.1e-9
+    held = macro.held_bits(pin_waves(schedule, address, clock), schedule, VDD)
+    waves = pin_waves(schedule, address, clock)
+    before = [segments.value_at(waves.time, waves["v(bit)"],
+                                (schedule.fall(schedule.read_edge(number)) - macro.SAMPLE_BEFORE_FALL) * 1e-6)
+              for number in range(macro.CELLS)]
+    changed = [number for number in range(macro.CELLS) if (held[number] > VDD / 2) != (before[number] > VDD / 2)]
+    assert changed == [8]
+
+
+def test_bit_window_without_moves_fails():
+    schedule = macro.make_schedule(SIGNS)
+    address, clock = window_case(True)
+    with pytest.raises(BenchError, match="ADDR to BIT"):
+        macro.bit_window(pin_waves(schedule, [None] * macro.CELLS, clock), schedule, VDD)
+    with pytest.raises(BenchError, match="CLK to BIT"):
+        macro.bit_window(pin_waves(schedule, address, [None] * macro.CELLS), schedule, VDD)
+
+
+def test_bit_window_with_missing_or_dead_pins_fails():
+    schedule = macro.make_schedule(SIGNS)
+    waves = pin_waves(schedule, *window_case(True))
+    del waves.vectors["v(addr3)"]
+    with pytest.raises(BenchError, match="addr3"):
+        macro.bit_window(waves, schedule, VDD)
+    waves = pin_waves(schedule, *window_case(True))
+    waves.vectors["v(clk)"] = np.zeros_like(waves.time)
+    with pytest.raises(BenchError, match="no rising pin crossing"):
+        macro.bit_window(waves, schedule, VDD)
+    with pytest.raises(BenchError, match="no falling pin crossing"):
+        macro.held_bits(waves, schedule, VDD)
 
 
 # ----------------------------------------------------------------------------

@@ -101,6 +101,13 @@ def test_crossing_of_a_ramp():
     assert segments.crossing(TIME, 5.0 - wave, 2.0, 0.0, rising=False) == pytest.approx(3.0)
 
 
+def test_crossings_either_way_inside_the_span():
+    wave = np.array([0.0, 4.0, 0.0, 4.0, 0.0])
+    assert segments.crossings(TIME, wave, 2.0, 0.0, 5.0) == pytest.approx([0.5, 1.25, 2.75, 4.5])
+    assert segments.crossings(TIME, wave, 2.0, 1.0, 4.0) == pytest.approx([1.25, 2.75])
+    assert segments.crossings(TIME, wave, 5.0, 0.0, 5.0) == []
+
+
 def test_average_on_uneven_points():
     assert segments.average(TIME, TIME.copy(), 0.0, 5.0) == pytest.approx(2.5)
     assert segments.average(TIME, 2 * TIME, 1.0, 3.0) == pytest.approx(4.0)
