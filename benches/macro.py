@@ -24,7 +24,9 @@ import draw  # noqa: E402
 
 CELLS = 64
 CLASS_STEPS = (-100e-3, -3e-3, 3e-3, 100e-3)
-SAMPLE_NS = CLOCK_DELAY_NS + 200
+# Classification trials are sampled at the late_cell row's bound, 450 ns
+# after the clock edge, so that a slow draw decides before its sample.
+SAMPLE_NS = CLOCK_DELAY_NS + 450
 
 # Macro schedule (us)
 PERIOD = 1.0
