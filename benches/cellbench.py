@@ -198,25 +198,29 @@ def logistic(value, level, width, rising=True):
     return f"(1/(1+exp({sign}(({value})-{level:.4f})/{width})))"
 
 
-def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0):
+def pacer(windows_ns, cells, vdd, start_ns=0.0, refine=1.0, edge_step_ns=EDGE_STEP_NS,
+          cell_windows=CELL_WINDOWS, prefix="pace", decided_fraction=DECIDED_FRACTION):
     """Netlist lines of the step pacer.
 
     windows_ns are (start, end) edge windows in absolute ns, cells the
     (instance path, clock node) of each cell whose nodes 1 to 4 open the
-    cell windows. refine < 1 shortens every step in proportion.
+    cell windows. refine < 1 shortens every step in proportion. A bench
+    that needs other steps passes its own edge step, cell windows and the
+    swing of stage 2 that closes them, and a second pacer beside the first
+    takes another prefix.
     """
     lines = ["* time-step pacer, bench only"]
-    lines += pwl_envelope("pace_env", windows_ns, start_ns)
-    lines.append(sine_pacer("bpace_edge", "pace_edge", EDGE_STEP_NS, "v(pace_env)", refine))
-    lines += pacer_node("pace_edge", EDGE_STEP_NS, refine)
-    for window, signal, bottom, top, step in CELL_WINDOWS:
+    lines += pwl_envelope(f"{prefix}_env", windows_ns, start_ns)
+    lines.append(sine_pacer(f"b{prefix}_edge", f"{prefix}_edge", edge_step_ns, f"v({prefix}_env)", refine))
+    lines += pacer_node(f"{prefix}_edge", edge_step_ns, refine)
+    for window, signal, bottom, top, step in cell_windows:
         if signal != "clock":
             bottom, top = (vdd + level if level < 0 else level for level in (bottom, top))
-        node = f"pace_{window}"
+        node = f"{prefix}_{window}"
         for number, (cell, clock) in enumerate(cells):
             low = f"min(v({cell}.n1),v({cell}.n2))"
             swing = f"abs(v({cell}.n3)-v({cell}.n4))"
-            undecided = logistic(swing, DECIDED_FRACTION * vdd, WINDOW_WIDTH, rising=False)
+            undecided = logistic(swing, decided_fraction * vdd, WINDOW_WIDTH, rising=False)
             if signal == "clock":
                 inside = logistic(f"v({clock})", vdd / 2, CLOCK_WIDTH) + "*" + undecided
             elif signal == "low":

@@ -97,6 +97,20 @@ def test_envelope_is_shifted_to_the_segment_start():
     assert envelope_points(cellbench.pwl_envelope("env", [(100, 110)], start_ns=300)) == [(0.0, 0)]
 
 
+def test_second_pacer_takes_its_own_names_and_steps():
+    cells = [("xdut", "clkc")]
+    default = cellbench.pacer([(10, 20)], cells, VDD)
+    assert default == cellbench.pacer([(10, 20)], cells, VDD, edge_step_ns=cellbench.EDGE_STEP_NS,
+                                      cell_windows=cellbench.CELL_WINDOWS, prefix="pace")
+    second = cellbench.pacer([(10, 20)], [], VDD, edge_step_ns=2 * cellbench.EDGE_STEP_NS, cell_windows=(),
+                             prefix="slow")
+    assert "vslow_env slow_env 0 pwl(" in second and "pace_" not in second
+    edge = next(line for line in second.splitlines() if line.startswith("bslow_edge"))
+    omega = float(edge.split("sin(")[1].split("*")[0])
+    assert omega == pytest.approx(cellbench.PACER_GAIN / (2 * cellbench.EDGE_STEP_NS * 1e-9))
+    assert not any(line.startswith("bslow_integrate") for line in second.splitlines())
+
+
 def test_worst_keeps_the_sign_in_either_order():
     assert offset.worst([0.05e-3, -0.08e-3]) == -0.08e-3
     assert offset.worst([-0.08e-3, 0.05e-3]) == -0.08e-3
