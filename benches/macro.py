@@ -11,13 +11,15 @@ transient then releases PD, runs the clock through the wake-up and makes
 64 reads, one per cycle, starting at a judged cell.
 """
 
+import resource
 import sys
 from dataclasses import dataclass, field
 
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows,
                        run_paced, tagged, trial_circuit)
 from offset import DIVIDER, SCHEMATIC, read_trials, trial_lines
-from segments import Source, Transient, average, crossing, crossings, maximum, run_transient, value_at
+from segments import (Pace, Source, Statistics, Transient, average, crossing, crossings, maximum, rusage_count,
+                      run_transient, value_at)
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
@@ -25,8 +27,14 @@ import draw  # noqa: E402
 CELLS = 64
 CLASS_STEPS = (-100e-3, -3e-3, 3e-3, 100e-3)
 # Classification trials are sampled at the late_cell row's bound, 450 ns
-# after the clock edge, so that a slow draw decides before its sample.
+# after the clock edge, so that a slow draw decides before its sample. They
+# only place a cell beyond +-3 mV, so their paced steps are three times those
+# of the offset searches, which moved the searched offsets of four macro cells
+# by at most 0.09 mV. A group of cells shares one ngspice session, so that a
+# stop runs only its group again.
 SAMPLE_NS = CLOCK_DELAY_NS + 450
+CLASS_REFINE = 3.0
+CLASS_GROUP = 16
 
 # Macro schedule (us)
 PERIOD = 1.0
@@ -49,7 +57,7 @@ HOLD_AFTER_FALL = 0.0001
 POWER_UP = 0.06
 SEGMENT_CYCLES = 8
 QUIET_BEFORE_RISE = 0.1
-QUIET_STEP_NS = 50
+QUIET_STEP_NS = 100
 # Operating point at t = 0, with PD high: where Newton, gmin and source
 # stepping fail (slow, with 64 drawn cells: VDDA_SW and the cells hang on
 # leakage alone), ngspice finds it by a transient of its own, here a power-on
@@ -58,6 +66,25 @@ QUIET_STEP_NS = 50
 # entry 16). Time-varying sources keep their t = 0 values meanwhile.
 FIRST_POINT = ["optran 1 1 1 1n 2u 1u"]
 
+# Macro pacer
+# The macro reads only the signs of cells beyond 3 mV, so its steps may move
+# an offset by about 0.5 mV where the offset searches allow 0.1 mV. The
+# rising edge of the addressed cell is integrated into nodes 1 and 2 and sets
+# the edge step; falling edges and address changes only need to converge
+# (0.3 ns stopped at a fall). The cell windows open as in the searches,
+# because each must open while the step is still short enough to see it.
+# Stage 2 of the drawn cell creeps to the rail for 10 to 20 ns after the SR
+# latch has flipped, so the windows close at a swing of 75 % and the latch
+# window 0.3 V below the rail.
+RISE_STEP_NS = 0.2
+FALL_STEP_NS = 0.15
+DECIDED_FRACTION = 0.75
+MACRO_WINDOWS = (
+    ("integrate", "clock", None, None, 1.5),
+    ("approach", "low", 0.1, 0.85, 1.2),
+    ("decide", "low", 0.1, 0.7, 0.45),
+    ("latch", "high", 0.3, -0.3, 0.2),
+)
 
 # ----------------------------------------------------------------------------
 # Classification
@@ -78,24 +105,41 @@ def classify(trials):
     return 0
 
 
-def classification(corner, cell_draw, divider_draw, notes):
-    lines = [".control", "set numdgt=12"]
-    lines += divider_draw.alters("macro", 0, "xdiv", corner.netlist)
-    for cell in range(CELLS):
-        lines += cell_draw.alters("macro", cell, "xdut", corner.netlist)
-        for step in CLASS_STEPS:
-            lines += [f"let vm = {step}", trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS), "destroy all"]
-    readback = cell_draw.readback("macro", CELLS - 1, "xdut", corner.netlist)
-    lines += [*readback[0], ".endc", ".end", ""]
-    control = "\n".join(lines)
-    text = run_paced(lambda refine: trial_circuit(corner, "macro cell classification", refine=refine) + control,
-                     corner.folder, "classify", notes)
-    draw.check_readback(text, readback[1], readback[2])
-    trials = read_trials(tagged(text, "trial"), corner.vdd)
-    count = len(CLASS_STEPS)
-    if len(trials) != CELLS * count:
-        raise BenchError(f"{len(trials)} classification trials, expected {CELLS * count}")
-    return [classify(trials[cell * count:(cell + 1) * count]) for cell in range(CELLS)]
+def classification(corner, cell_draw, divider_draw, notes, statistics=None):
+    """Signs of the 64 cells, from one ngspice session for each group of cells."""
+    signs = []
+    for first in range(0, CELLS, CLASS_GROUP):
+        cells = range(first, min(first + CLASS_GROUP, CELLS))
+        lines = [".control", "set numdgt=12"]
+        lines += divider_draw.alters("macro", 0, "xdiv", corner.netlist)
+        for cell in cells:
+            lines += cell_draw.alters("macro", cell, "xdut", corner.netlist)
+            for step in CLASS_STEPS:
+                lines += [f"let vm = {step}", trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS), "destroy all"]
+        readback = cell_draw.readback("macro", cells[-1], "xdut", corner.netlist)
+        lines += [*readback[0], "rusage all", ".endc", ".end", ""]
+        control = "\n".join(lines)
+
+        def deck(refine):
+            return trial_circuit(corner, "macro cell classification", refine=CLASS_REFINE * refine) + control
+
+        before, started = len(notes), child_cpu()
+        text = run_paced(deck, corner.folder, f"classify{first // CLASS_GROUP}", notes)
+        draw.check_readback(text, readback[1], readback[2])
+        trials = read_trials(tagged(text, "trial"), corner.vdd)
+        count = len(CLASS_STEPS)
+        if len(trials) != len(cells) * count:
+            raise BenchError(f"{len(trials)} classification trials for cells {cells[0]} to {cells[-1]}, "
+                             f"expected {len(cells) * count}")
+        signs += [classify(trials[index * count:(index + 1) * count]) for index in range(len(cells))]
+        if statistics is not None:
+            iterations, points = rusage_count(text, "Transient iterations"), rusage_count(text, "Accepted timepoints")
+            statistics.trials += len(trials)
+            statistics.iterations += iterations
+            statistics.points += points
+            statistics.reruns += len(notes) - before
+            statistics.runs.append((f"classify{first // CLASS_GROUP}", iterations, points, child_cpu() - started))
+    return signs
 
 
 # ----------------------------------------------------------------------------
@@ -159,15 +203,19 @@ def clock_source(schedule, level):
     return Source("vclk", "clkin", points)
 
 
-def macro_windows(schedule):
-    """Edge windows (ns): the power-up after PD release, every clock and address corner."""
-    corners = []
+def macro_paces(schedule):
+    """Pacers of the rising edges with the cell windows, and of the falling
+    edges, address changes and power-up after PD release."""
+    rising, falling = [], []
     for rise in schedule.rises:
         fall = rise + PERIOD / 2
-        corners += [rise, rise + EDGE, fall, fall + EDGE + ADDRESS_DELAY]
-    windows = edge_windows([corner * 1000 for corner in corners])
-    windows.append((PD_RELEASE * 1000 - 0.2, (PD_RELEASE + POWER_UP) * 1000))
-    return windows
+        rising += [rise, rise + EDGE]
+        falling += [fall, fall + EDGE + ADDRESS_DELAY]
+    falls = edge_windows([corner * 1000 for corner in falling])
+    falls.append((PD_RELEASE * 1000 - 0.2, (PD_RELEASE + POWER_UP) * 1000))
+    return [Pace(edge_windows([corner * 1000 for corner in rising]), RISE_STEP_NS, MACRO_WINDOWS, "pace",
+                 DECIDED_FRACTION),
+            Pace(falls, FALL_STEP_NS, (), "pacefall")]
 
 
 # ----------------------------------------------------------------------------
@@ -209,7 +257,7 @@ def macro_transient(corner, schedule, alters, readback):
     keep += [f"v(addr{bit})" for bit in range(6)]
     keep += [f"v(xdut.clkc{cell})" for cell in range(CELLS)]
     keep += [f"v({cell_path(cell)}.{node})" for cell in range(CELLS) for node in ("n3", "n4")]
-    return Transient(corner.folder, "macro", body, sources, macro_windows(schedule),
+    return Transient(corner.folder, "macro", body, sources, macro_paces(schedule),
                      evaluations(schedule), corner.vdd, alters, readback, keep[1:], QUIET_STEP_NS,
                      FIRST_POINT)
 
@@ -433,13 +481,21 @@ def judge(at, schedule, signs, vdd, vdd_logic, table=None):
                   -required(at, "ivdda"), -required(at, "ivdd"))
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = corner_from_environment()
     cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
     divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
 
     notes = []
-    signs = classification(corner, cell_draw, divider_draw, notes)
+    started = child_cpu()
+    counted = Statistics()
+    signs = classification(corner, cell_draw, divider_draw, notes, counted)
+    classify_cpu = child_cpu() - started
     schedule = make_schedule(signs)
 
     alters = divider_draw.alters("macro", 0, "xdut.xdiv", corner.netlist)
@@ -449,6 +505,10 @@ def main():
 
     run = macro_transient(corner, schedule, alters, readback[0])
     waves, logs, statistics = run_transient(run, segment_boundaries(schedule), schedule.stop * 1e-6)
+    (corner.folder / "runs.txt").write_text(
+        "run            newton  points   cpu_s\n"
+        + "".join(f"{label:14s} {iterations:6d} {points:7d} {cpu:7.1f}\n"
+                  for label, iterations, points, cpu in counted.runs + statistics.runs))
     for text in logs:
         draw.check_readback(text, readback[1], readback[2])
     if "Transient op started" in logs[0]:
@@ -479,6 +539,12 @@ def main():
     print(f"clk_to_bit_min_ns = {min(window.clock) * 1e9:.3f}")
     print(f"clk_to_bit_max_ns = {max(window.clock) * 1e9:.3f}")
     print(f"clk_to_bit_reads = {len(window.clock)}")
+    print(f"cpu_s = {child_cpu() - started:.1f}")
+    print(f"classify_cpu_s = {classify_cpu:.1f}")
+    print(f"classify_trials = {counted.trials}")
+    print(f"classify_newton_iterations = {counted.iterations}")
+    print(f"classify_time_points = {counted.points}")
+    print(f"classify_reruns = {counted.reruns}")
     print(f"transient_cpu_s = {statistics.cpu_s:.1f}")
     print(f"newton_iterations = {statistics.iterations}")
     print(f"time_points = {statistics.points}")

@@ -18,7 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cellbench import BenchError, MAX_STEP_NS, REFINEMENTS, SOLVER_OPTIONS, STOPPED, pacer, run_ngspice
+from cellbench import (BenchError, CELL_WINDOWS, DECIDED_FRACTION, EDGE_STEP_NS, MAX_STEP_NS, REFINEMENTS,
+                       SOLVER_OPTIONS, STOPPED, pacer, run_ngspice)
 
 # Points a segment may take for each us of transient before it is stopped and
 # run again finer; a normal segment takes 200 to 400.
@@ -107,10 +108,12 @@ class Waveforms:
 class Statistics:
     segments: int = 0
     reruns: int = 0
+    trials: int = 0
     iterations: int = 0
     points: int = 0
     cpu_s: float = 0.0
     notes: list = field(default_factory=list)
+    runs: list = field(default_factory=list)     # (label, iterations, points, cpu_s) of each ngspice run
 
 
 def rusage_count(text, label):
@@ -125,13 +128,24 @@ def rusage_count(text, label):
 # ----------------------------------------------------------------------------
 
 @dataclass
+class Pace:
+    """One step pacer: its edge windows (absolute ns) and step, and the cell
+    windows it opens on the cells that evaluate."""
+    windows_ns: list
+    edge_step_ns: float = EDGE_STEP_NS
+    cell_windows: tuple = CELL_WINDOWS
+    prefix: str = "pace"
+    decided_fraction: float = DECIDED_FRACTION
+
+
+@dataclass
 class Transient:
     """What every segment shares: the circuit and its bench, less the sources."""
     folder: Path
     name: str
     body: str
     sources: list
-    windows_ns: list
+    paces: list
     cells: list          # (instance path, clock node, begin_s, end_s) of each paced evaluation
     vdd: float
     alters: list
@@ -165,7 +179,9 @@ def segment_deck(run, start, stop, initial, refine):
         f"* {run.name}, {start * 1e6:.3f} to {stop * 1e6:.3f} us",
         run.body,
         *(source.line(start) for source in run.sources),
-        pacer(run.windows_ns, active_cells(run.cells, start, stop), run.vdd, start * 1e9, refine),
+        *(pacer(pace.windows_ns, active_cells(run.cells, start, stop) if pace.cell_windows else [], run.vdd,
+                start * 1e9, refine, pace.edge_step_ns, pace.cell_windows, pace.prefix, pace.decided_fraction)
+          for pace in run.paces),
     ])
     fixed = driven_nodes(circuit)
     conditions = [f".ic v({node})={value:.9g}" for node, value in initial.items() if node not in fixed]
@@ -216,14 +232,17 @@ def run_piece(run, label, start, stop, initial, refine, statistics):
         finished, reason = False, f"{stop_line.group(0)} ({error})"
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        statistics.cpu_s += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        statistics.cpu_s += cpu
     if not raw.exists():
         raise BenchError(f"{label} wrote no raw file: {reason}")
     names, values = read_raw(raw)
     raw.unlink()
     log = (run.folder / f"{label}.log").read_text()
-    statistics.iterations += rusage_count(log, "Transient iterations")
-    statistics.points += rusage_count(log, "Accepted timepoints")
+    iterations, points = rusage_count(log, "Transient iterations"), rusage_count(log, "Accepted timepoints")
+    statistics.iterations += iterations
+    statistics.points += points
+    statistics.runs.append((label, iterations, points, cpu))
     if finished and values[-1, 0] < stop - start - END_TOLERANCE:
         finished, reason = False, f"stopped after {values.shape[0]} points"
     return Piece(start, stop, log, names, values, finished, reason)
