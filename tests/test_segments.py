@@ -86,6 +86,17 @@ def test_first_point_lines_go_to_the_first_segment_alone():
     assert ".ic v(b)=0.5" in later
 
 
+def test_each_pace_gets_its_own_pacer():
+    paces = [segments.Pace([(100.0, 110.0)], 0.2, (("latch", "high", 0.3, -0.3, 0.2),), "pace", 0.75),
+             segments.Pace([(600.0, 610.0)], 0.15, (), "pacefall")]
+    run = segments.Transient(Path("."), "test", "v1 a 0 1", [], paces, [("x.c", "clkc", 0.0, 1e-6)], 1.2, [])
+    deck = segments.segment_deck(run, 0.0, 1e-6, {}, 1)
+    assert deck.count("* time-step pacer, bench only") == 2
+    assert "bpace_latch0 0 pace_latch" in deck and "pacefall_latch" not in deck
+    assert "max(v(x.c.n3),v(x.c.n4)))-0.9000)" in deck
+    assert "vpacefall_env pacefall_env 0 pwl(0.0000n 0\n+ 599.8000n 0 600.0000n 1" in deck
+
+
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
