@@ -68,16 +68,14 @@ FIRST_POINT = ["optran 1 1 1 1n 2u 1u"]
 
 # Macro pacer
 # The macro reads only the signs of cells beyond 3 mV, so its steps may move
-# an offset by about 0.5 mV where the offset searches allow 0.1 mV. The
-# rising edge of the addressed cell is integrated into nodes 1 and 2 and sets
-# the edge step; falling edges and address changes only need to converge
-# (0.3 ns stopped at a fall). The cell windows open as in the searches,
-# because each must open while the step is still short enough to see it.
-# Stage 2 of the drawn cell creeps to the rail for 10 to 20 ns after the SR
-# latch has flipped, so the windows close at a swing of 75 % and the latch
-# window 0.3 V below the rail.
-RISE_STEP_NS = 0.2
-FALL_STEP_NS = 0.15
+# an offset by about 0.5 mV where the offset searches allow 0.1 mV. The edge
+# step is twice theirs; 0.2 ns on rising edges and 0.3 ns on falling edges
+# each stopped the transient at an edge. The cell windows open as in the
+# searches, because each must open while the step is still short enough to
+# see it. Stage 2 of the drawn cell creeps to the rail for 10 to 20 ns after
+# the SR latch has flipped, so the windows close at a swing of 75 % and the
+# latch window 0.3 V below the rail.
+EDGE_STEP_NS = 0.15
 DECIDED_FRACTION = 0.75
 MACRO_WINDOWS = (
     ("integrate", "clock", None, None, 1.5),
@@ -204,18 +202,15 @@ def clock_source(schedule, level):
 
 
 def macro_paces(schedule):
-    """Pacers of the rising edges with the cell windows, and of the falling
-    edges, address changes and power-up after PD release."""
-    rising, falling = [], []
+    """The pacer: edge windows at the power-up after PD release and at every
+    clock and address corner, cell windows on the cells that evaluate."""
+    corners = []
     for rise in schedule.rises:
         fall = rise + PERIOD / 2
-        rising += [rise, rise + EDGE]
-        falling += [fall, fall + EDGE + ADDRESS_DELAY]
-    falls = edge_windows([corner * 1000 for corner in falling])
-    falls.append((PD_RELEASE * 1000 - 0.2, (PD_RELEASE + POWER_UP) * 1000))
-    return [Pace(edge_windows([corner * 1000 for corner in rising]), RISE_STEP_NS, MACRO_WINDOWS, "pace",
-                 DECIDED_FRACTION),
-            Pace(falls, FALL_STEP_NS, (), "pacefall")]
+        corners += [rise, rise + EDGE, fall, fall + EDGE + ADDRESS_DELAY]
+    windows = edge_windows([corner * 1000 for corner in corners])
+    windows.append((PD_RELEASE * 1000 - 0.2, (PD_RELEASE + POWER_UP) * 1000))
+    return [Pace(windows, EDGE_STEP_NS, MACRO_WINDOWS, "pace", DECIDED_FRACTION)]
 
 
 # ----------------------------------------------------------------------------
