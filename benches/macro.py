@@ -29,9 +29,10 @@ CLASS_STEPS = (-100e-3, -3e-3, 3e-3, 100e-3)
 # Classification trials are sampled at the late_cell row's bound, 450 ns
 # after the clock edge, so that a slow draw decides before its sample. They
 # only place a cell beyond +-3 mV, so their paced steps are three times those
-# of the offset searches, which moved the searched offsets of four macro cells
-# by at most 0.09 mV. A group of cells shares one ngspice session, so that a
-# stop runs only its group again.
+# of the offset searches. That moved the searched offset of macro cell 55 at
+# fast from 3.050 to 2.900 mV and those of four other cells by at most
+# 0.09 mV. A group of cells shares one ngspice session, so that a stop runs
+# only its group again.
 SAMPLE_NS = CLOCK_DELAY_NS + 450
 CLASS_REFINE = 3.0
 CLASS_GROUP = 16
@@ -61,10 +62,11 @@ QUIET_STEP_NS = 100
 # Operating point at t = 0, with PD high: where Newton, gmin and source
 # stepping fail (slow, with 64 drawn cells: VDDA_SW and the cells hang on
 # leakage alone), ngspice finds it by a transient of its own, here a power-on
-# with the supplies ramped over 1 us and held 1 us more at 1 ns steps. Its
+# with the supplies ramped over 1 us and held 1 us more at 5 ns steps. Its
 # default, 100 ns steps over 10 us, stops on too small a step (doc/failures.md,
-# entry 16). Time-varying sources keep their t = 0 values meanwhile.
-FIRST_POINT = ["optran 1 1 1 1n 2u 1u"]
+# entry 16), and 1 ns steps cost twice the CPU for the same wake-up.
+# Time-varying sources keep their t = 0 values meanwhile.
+FIRST_POINT = ["optran 1 1 1 5n 2u 1u"]
 
 # Macro pacer
 # The macro reads only the signs of cells beyond 3 mV, so its steps may move
