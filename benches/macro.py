@@ -11,20 +11,31 @@ transient then releases PD, runs the clock through the wake-up and makes
 64 reads, one per cycle, starting at a judged cell.
 """
 
+import resource
 import sys
 from dataclasses import dataclass, field
 
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows,
                        run_paced, tagged, trial_circuit)
 from offset import DIVIDER, SCHEMATIC, read_trials, trial_lines
-from segments import Source, Transient, average, crossing, maximum, run_transient, value_at
+from segments import (Pace, Source, Statistics, Transient, average, crossing, crossings, maximum, rusage_count,
+                      run_transient, value_at)
 
 sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
 
 CELLS = 64
 CLASS_STEPS = (-100e-3, -3e-3, 3e-3, 100e-3)
-SAMPLE_NS = CLOCK_DELAY_NS + 200
+# Classification trials are sampled at the late_cell row's bound, 450 ns
+# after the clock edge, so that a slow draw decides before its sample. They
+# only place a cell beyond +-3 mV, so their paced steps are three times those
+# of the offset searches. That moved the searched offset of macro cell 55 at
+# fast from 3.050 to 2.900 mV and those of four other cells by at most
+# 0.09 mV. A group of cells shares one ngspice session, so that a stop runs
+# only its group again.
+SAMPLE_NS = CLOCK_DELAY_NS + 450
+CLASS_REFINE = 3.0
+CLASS_GROUP = 16
 
 # Macro schedule (us)
 PERIOD = 1.0
@@ -37,6 +48,9 @@ SAMPLE_BEFORE_FALL = 0.005
 SUPPLY_TOLERANCE = 0.01
 VCM_TOLERANCE = 1e-3
 STRAY_FRACTION = 0.3
+# The controller captures BIT on the falling edge at which it moves ADDR, so
+# BIT must still hold the read 0.1 ns after CLK falls through half VDD.
+HOLD_AFTER_FALL = 0.0001
 
 # Transient
 # The header, the shifters and every SR latch power up within the first tens
@@ -44,15 +58,34 @@ STRAY_FRACTION = 0.3
 POWER_UP = 0.06
 SEGMENT_CYCLES = 8
 QUIET_BEFORE_RISE = 0.1
-QUIET_STEP_NS = 50
+QUIET_STEP_NS = 100
 # Operating point at t = 0, with PD high: where Newton, gmin and source
 # stepping fail (slow, with 64 drawn cells: VDDA_SW and the cells hang on
 # leakage alone), ngspice finds it by a transient of its own, here a power-on
-# with the supplies ramped over 1 us and held 1 us more at 1 ns steps. Its
+# with the supplies ramped over 1 us and held 1 us more at 5 ns steps. Its
 # default, 100 ns steps over 10 us, stops on too small a step (doc/failures.md,
-# entry 16). Time-varying sources keep their t = 0 values meanwhile.
-FIRST_POINT = ["optran 1 1 1 1n 2u 1u"]
+# entry 16), and 1 ns steps cost twice the CPU for the same wake-up.
+# Time-varying sources keep their t = 0 values meanwhile.
+FIRST_POINT = ["optran 1 1 1 5n 2u 1u"]
 
+# Macro pacer
+# The macro reads only the signs of cells beyond 3 mV, so its steps may move
+# an offset by about 0.5 mV where the offset searches allow 0.1 mV. The edge
+# step is twice theirs; 0.2 ns on rising edges and 0.3 ns on falling edges
+# each stopped the transient at an edge. The cell windows open as in the
+# searches, because each must open while the step is still short enough to
+# see it. Stage 2 of the drawn cell creeps to the rail for 10 to 20 ns after
+# the SR latch has flipped, so the windows close at a swing of 75 % and the
+# latch window 0.3 V below the rail. Searches of four macro cells with this
+# pacer moved their offsets by at most 0.075 mV at typ, slow and fast.
+EDGE_STEP_NS = 0.15
+DECIDED_FRACTION = 0.75
+MACRO_WINDOWS = (
+    ("integrate", "clock", None, None, 1.5),
+    ("approach", "low", 0.1, 0.85, 1.2),
+    ("decide", "low", 0.1, 0.7, 0.45),
+    ("latch", "high", 0.3, -0.3, 0.2),
+)
 
 # ----------------------------------------------------------------------------
 # Classification
@@ -73,24 +106,41 @@ def classify(trials):
     return 0
 
 
-def classification(corner, cell_draw, divider_draw, notes):
-    lines = [".control", "set numdgt=12"]
-    lines += divider_draw.alters("macro", 0, "xdiv", corner.netlist)
-    for cell in range(CELLS):
-        lines += cell_draw.alters("macro", cell, "xdut", corner.netlist)
-        for step in CLASS_STEPS:
-            lines += [f"let vm = {step}", trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS), "destroy all"]
-    readback = cell_draw.readback("macro", CELLS - 1, "xdut", corner.netlist)
-    lines += [*readback[0], ".endc", ".end", ""]
-    control = "\n".join(lines)
-    text = run_paced(lambda refine: trial_circuit(corner, "macro cell classification", refine=refine) + control,
-                     corner.folder, "classify", notes)
-    draw.check_readback(text, readback[1], readback[2])
-    trials = read_trials(tagged(text, "trial"), corner.vdd)
-    count = len(CLASS_STEPS)
-    if len(trials) != CELLS * count:
-        raise BenchError(f"{len(trials)} classification trials, expected {CELLS * count}")
-    return [classify(trials[cell * count:(cell + 1) * count]) for cell in range(CELLS)]
+def classification(corner, cell_draw, divider_draw, notes, statistics=None):
+    """Signs of the 64 cells, from one ngspice session for each group of cells."""
+    signs = []
+    for first in range(0, CELLS, CLASS_GROUP):
+        cells = range(first, min(first + CLASS_GROUP, CELLS))
+        lines = [".control", "set numdgt=12"]
+        lines += divider_draw.alters("macro", 0, "xdiv", corner.netlist)
+        for cell in cells:
+            lines += cell_draw.alters("macro", cell, "xdut", corner.netlist)
+            for step in CLASS_STEPS:
+                lines += [f"let vm = {step}", trial_lines(corner, "vm", SAMPLE_NS, SAMPLE_NS), "destroy all"]
+        readback = cell_draw.readback("macro", cells[-1], "xdut", corner.netlist)
+        lines += [*readback[0], "rusage all", ".endc", ".end", ""]
+        control = "\n".join(lines)
+
+        def deck(refine):
+            return trial_circuit(corner, "macro cell classification", refine=CLASS_REFINE * refine) + control
+
+        before, started = len(notes), child_cpu()
+        text = run_paced(deck, corner.folder, f"classify{first // CLASS_GROUP}", notes)
+        draw.check_readback(text, readback[1], readback[2])
+        trials = read_trials(tagged(text, "trial"), corner.vdd)
+        count = len(CLASS_STEPS)
+        if len(trials) != len(cells) * count:
+            raise BenchError(f"{len(trials)} classification trials for cells {cells[0]} to {cells[-1]}, "
+                             f"expected {len(cells) * count}")
+        signs += [classify(trials[index * count:(index + 1) * count]) for index in range(len(cells))]
+        if statistics is not None:
+            iterations, points = rusage_count(text, "Transient iterations"), rusage_count(text, "Accepted timepoints")
+            statistics.trials += len(trials)
+            statistics.iterations += iterations
+            statistics.points += points
+            statistics.reruns += len(notes) - before
+            statistics.runs.append((f"classify{first // CLASS_GROUP}", iterations, points, child_cpu() - started))
+    return signs
 
 
 # ----------------------------------------------------------------------------
@@ -154,15 +204,16 @@ def clock_source(schedule, level):
     return Source("vclk", "clkin", points)
 
 
-def macro_windows(schedule):
-    """Edge windows (ns): the power-up after PD release, every clock and address corner."""
+def macro_paces(schedule):
+    """The pacer: edge windows at the power-up after PD release and at every
+    clock and address corner, cell windows on the cells that evaluate."""
     corners = []
     for rise in schedule.rises:
         fall = rise + PERIOD / 2
         corners += [rise, rise + EDGE, fall, fall + EDGE + ADDRESS_DELAY]
     windows = edge_windows([corner * 1000 for corner in corners])
     windows.append((PD_RELEASE * 1000 - 0.2, (PD_RELEASE + POWER_UP) * 1000))
-    return windows
+    return [Pace(windows, EDGE_STEP_NS, MACRO_WINDOWS, "pace", DECIDED_FRACTION)]
 
 
 # ----------------------------------------------------------------------------
@@ -200,10 +251,11 @@ def macro_transient(corner, schedule, alters, readback):
     sources = [clock_source(schedule, level),
                Source("vpd", "pdin", [(0.0, level), (PD_RELEASE * 1e-6, level), ((PD_RELEASE + EDGE) * 1e-6, 0.0)]),
                *address_sources(schedule, level)]
-    keep = ["time", "v(bit)", "v(pd)", "v(xdut.vcm)", "v(xdut.vdda_sw)", "i(vdda)", "i(vdd)"]
+    keep = ["time", "v(bit)", "v(clk)", "v(pd)", "v(xdut.vcm)", "v(xdut.vdda_sw)", "i(vdda)", "i(vdd)"]
+    keep += [f"v(addr{bit})" for bit in range(6)]
     keep += [f"v(xdut.clkc{cell})" for cell in range(CELLS)]
     keep += [f"v({cell_path(cell)}.{node})" for cell in range(CELLS) for node in ("n3", "n4")]
-    return Transient(corner.folder, "macro", body, sources, macro_windows(schedule),
+    return Transient(corner.folder, "macro", body, sources, macro_paces(schedule),
                      evaluations(schedule), corner.vdd, alters, readback, keep[1:], QUIET_STEP_NS,
                      FIRST_POINT)
 
@@ -245,6 +297,8 @@ def measures(waves, schedule, vdd, vdd_logic):
         at[f"down{number}"] = value_at(time, waves[f"v({cell_path(cell)}.n4)"], sample)
         at[f"pulse{number}"] = maximum(time, waves[f"v(xdut.clkc{cell})"], schedule.fall(edge - 1) * 1e-6,
                                        (schedule.fall(edge) + 0.1) * 1e-6)
+    for number, held in enumerate(held_bits(waves, schedule, vdd_logic)):
+        at[f"hold{number}"] = held
     for cell in range(CELLS):
         number = schedule.order.index(cell)
         edge = schedule.read_edge(number)
@@ -269,6 +323,77 @@ def measures(waves, schedule, vdd, vdd_logic):
     at["ivdd"] = average(time, waves["i(vdd)"], *window)
     at["pdrelease"] = crossing(time, waves["v(pd)"], vdd_logic / 2, 0.0, rising=False)
     return at
+
+
+# ----------------------------------------------------------------------------
+# BIT window
+# ----------------------------------------------------------------------------
+# Every time is a crossing of half the logic supply at the bench's nets clk,
+# addr0 to addr5 and bit, which are the macro's own pins.
+
+@dataclass
+class BitWindow:
+    address: list     # first ADDR crossing of a change to the first BIT crossing after it (s)
+    clock: list       # CLK rising crossing to the last BIT crossing before the read's sample (s)
+
+
+def pin_edge(time, wave, level, corner, rising):
+    """Crossing of a pin after its source corner (us), in s; fails if there is none within 0.1 us."""
+    moment = crossing(time, wave, level, corner * 1e-6, rising)
+    if moment is None or moment > (corner + 0.1) * 1e-6:
+        raise BenchError(f"no {'rising' if rising else 'falling'} pin crossing within 0.1 us of {corner:.4f} us")
+    return moment
+
+
+def held_bits(waves, schedule, vdd_logic):
+    """BIT of every read just after the falling edge that captures it (V)."""
+    time, clock = waves.time, waves["v(clk)"]
+    held = []
+    for number in range(CELLS):
+        fall = pin_edge(time, clock, vdd_logic / 2, schedule.fall(schedule.read_edge(number)), rising=False)
+        held.append(value_at(time, waves["v(bit)"], fall + HOLD_AFTER_FALL * 1e-6))
+    return held
+
+
+def bit_window(waves, schedule, vdd_logic):
+    """ADDR-to-BIT and CLK-to-BIT delays of every read.
+
+    An address change is timed from the first of its moving ADDR pins to
+    cross half VDD to BIT's first crossing after it, up to the next rising
+    crossing of CLK; a change that leaves BIT where it was (the new cell holds
+    the bit the old one read) is not timed. A read is timed from CLK's rising
+    crossing to BIT's last crossing before the read's sample, 5 ns before CLK
+    falls; a read whose BIT was already right before the edge is not timed.
+    """
+    time, level = waves.time, vdd_logic / 2
+    clock, bit = waves["v(clk)"], waves["v(bit)"]
+    addresses = [waves[f"v(addr{index})"] for index in range(6)]
+    window = BitWindow([], [])
+    for number in range(CELLS):
+        edge = schedule.read_edge(number)
+        rise = pin_edge(time, clock, level, schedule.rises[edge], rising=True)
+        sample = (schedule.fall(edge) - SAMPLE_BEFORE_FALL) * 1e-6
+        moved = crossings(time, bit, level, rise, sample)
+        if moved:
+            window.clock.append(moved[-1] - rise)
+        if number == 0:
+            continue
+
+        # Address change at the fall before this read
+        corner = schedule.fall(edge - 1) + ADDRESS_DELAY
+        old, new = schedule.order[number - 1], schedule.order[number]
+        starts = [pin_edge(time, addresses[index], level, corner, rising=bool((new >> index) & 1))
+                  for index in range(6) if ((old ^ new) >> index) & 1]
+        if not starts:
+            raise BenchError(f"read {number} repeats the address of the read before it")
+        changed = crossings(time, bit, level, min(starts), rise)
+        if changed:
+            window.address.append(changed[0] - min(starts))
+    if not window.address:
+        raise BenchError("no address change moved BIT, so ADDR to BIT was not timed")
+    if not window.clock:
+        raise BenchError("no read moved BIT after CLK rose, so CLK to BIT was not timed")
+    return window
 
 
 # ----------------------------------------------------------------------------
@@ -321,6 +446,9 @@ def judge(at, schedule, signs, vdd, vdd_logic, table=None):
         bit = required(at, f"bit{number}") > vdd_logic / 2
         if bit != (up > down):
             raise BenchError(f"read {number} (cell {cell}): BIT differs from the cell's decision")
+        if (required(at, f"hold{number}") > vdd_logic / 2) != bit:
+            raise BenchError(f"read {number} (cell {cell}): BIT has changed {HOLD_AFTER_FALL * 1e3:g} ns "
+                             "after the falling edge that captures it")
         reads += 1
         if signs[cell]:
             judged += 1
@@ -351,13 +479,21 @@ def judge(at, schedule, signs, vdd, vdd_logic, table=None):
                   -required(at, "ivdda"), -required(at, "ivdd"))
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = corner_from_environment()
     cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
     divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
 
     notes = []
-    signs = classification(corner, cell_draw, divider_draw, notes)
+    started = child_cpu()
+    counted = Statistics()
+    signs = classification(corner, cell_draw, divider_draw, notes, counted)
+    classify_cpu = child_cpu() - started
     schedule = make_schedule(signs)
 
     alters = divider_draw.alters("macro", 0, "xdut.xdiv", corner.netlist)
@@ -367,6 +503,10 @@ def main():
 
     run = macro_transient(corner, schedule, alters, readback[0])
     waves, logs, statistics = run_transient(run, segment_boundaries(schedule), schedule.stop * 1e-6)
+    (corner.folder / "runs.txt").write_text(
+        "run            newton  points   cpu_s\n"
+        + "".join(f"{label:14s} {iterations:6d} {points:7d} {cpu:7.1f}\n"
+                  for label, iterations, points, cpu in counted.runs + statistics.runs))
     for text in logs:
         draw.check_readback(text, readback[1], readback[2])
     if "Transient op started" in logs[0]:
@@ -377,6 +517,7 @@ def main():
     table = []
     result = judge(measures(waves, schedule, corner.vdd, corner.vdd_logic), schedule, signs,
                    corner.vdd, corner.vdd_logic, table)
+    window = bit_window(waves, schedule, corner.vdd_logic)
     (corner.folder / "reads.txt").write_text(
         "read cell  offset       bit  verdict\n" + "\n".join(table) + "\n")
     if result.reads != CELLS:
@@ -390,6 +531,18 @@ def main():
     print(f"active_vdda_ua = {result.vdda_current * 1e6:.4f}")
     print(f"active_vdd_ua = {result.vdd_current * 1e6:.4f}")
     print(f"active_ua = {(result.vdda_current + result.vdd_current) * 1e6:.4f}")
+    print(f"addr_to_bit_min_ns = {min(window.address) * 1e9:.3f}")
+    print(f"addr_to_bit_max_ns = {max(window.address) * 1e9:.3f}")
+    print(f"addr_to_bit_changes = {len(window.address)}")
+    print(f"clk_to_bit_min_ns = {min(window.clock) * 1e9:.3f}")
+    print(f"clk_to_bit_max_ns = {max(window.clock) * 1e9:.3f}")
+    print(f"clk_to_bit_reads = {len(window.clock)}")
+    print(f"cpu_s = {child_cpu() - started:.1f}")
+    print(f"classify_cpu_s = {classify_cpu:.1f}")
+    print(f"classify_trials = {counted.trials}")
+    print(f"classify_newton_iterations = {counted.iterations}")
+    print(f"classify_time_points = {counted.points}")
+    print(f"classify_reruns = {counted.reruns}")
     print(f"transient_cpu_s = {statistics.cpu_s:.1f}")
     print(f"newton_iterations = {statistics.iterations}")
     print(f"time_points = {statistics.points}")

@@ -86,6 +86,17 @@ def test_first_point_lines_go_to_the_first_segment_alone():
     assert ".ic v(b)=0.5" in later
 
 
+def test_each_pace_gets_its_own_pacer():
+    paces = [segments.Pace([(100.0, 110.0)], 0.2, (("latch", "high", 0.3, -0.3, 0.2),), "pace", 0.75),
+             segments.Pace([(600.0, 610.0)], 0.15, (), "pacefall")]
+    run = segments.Transient(Path("."), "test", "v1 a 0 1", [], paces, [("x.c", "clkc", 0.0, 1e-6)], 1.2, [])
+    deck = segments.segment_deck(run, 0.0, 1e-6, {}, 1)
+    assert deck.count("* time-step pacer, bench only") == 2
+    assert "bpace_latch0 0 pace_latch" in deck and "pacefall_latch" not in deck
+    assert "max(v(x.c.n3),v(x.c.n4)))-0.9000)" in deck
+    assert "vpacefall_env pacefall_env 0 pwl(0.0000n 0\n+ 599.8000n 0 600.0000n 1" in deck
+
+
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
@@ -99,6 +110,13 @@ def test_crossing_of_a_ramp():
     assert segments.crossing(TIME, wave, 2.0, 2.5) is None
     assert segments.crossing(TIME, wave, 2.0, 0.0, rising=False) is None
     assert segments.crossing(TIME, 5.0 - wave, 2.0, 0.0, rising=False) == pytest.approx(3.0)
+
+
+def test_crossings_either_way_inside_the_span():
+    wave = np.array([0.0, 4.0, 0.0, 4.0, 0.0])
+    assert segments.crossings(TIME, wave, 2.0, 0.0, 5.0) == pytest.approx([0.5, 1.25, 2.75, 4.5])
+    assert segments.crossings(TIME, wave, 2.0, 1.0, 4.0) == pytest.approx([1.25, 2.75])
+    assert segments.crossings(TIME, wave, 5.0, 0.0, 5.0) == []
 
 
 def test_average_on_uneven_points():
