@@ -63,13 +63,17 @@ set_output_delay -clock clk -clock_fall -min [expr {-$late}]          $processor
 # Macro delays (ns)
 # ----------------------------------------------------------------------------
 # The late_cell row bounds the addressed cell's decision after its clock edge
-# at slow. Until the macro bench prints its own delays at each corner, both
-# paths through sk_gating take design review R3-3's ADDR to BIT, measured on
-# sk_gating alone: ADDR0 at slow for the path from the decision to the BIT pin,
-# and ADDR5 at fast for the earliest change of BIT after a new address.
+# at slow. The path from the decision to the BIT pin takes the macro bench's
+# longest ADDR to BIT at slow (3.73 ns over 29 address changes, extracted
+# cells), which crosses the same multiplexer and output shifter; the delay
+# from the CLK pin to the cell's own clock is not measured apart and is not
+# added. The earliest change of BIT after a new address takes ADDR5 at fast
+# on sk_gating alone (0.60 ns, design review R3-3), below the macro bench's
+# least at fast (0.67 ns over 33 changes), so that hold is judged on the
+# shorter of the two.
 
 set macro_decision_max     450.00
-set macro_decision_to_bit    2.74
+set macro_decision_to_bit    3.73
 set macro_addr_to_bit_min    0.60
 
 # ----------------------------------------------------------------------------
