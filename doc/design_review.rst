@@ -6,9 +6,11 @@ sanctum-key design review findings
 ==========
 
 The plan was reviewed before any circuit was designed, and again by a second
-review of the plan and the specification. The table below gives each failing
-case, its severity, the fix taken, and the test or run that covers it. Cases
-R2-1 to R2-4 come from the second review.
+review of the plan and the specification, and the finished design was
+reviewed once more against CI's run on commit 73ca8df. The table below gives
+each failing case, its severity, the fix taken, and the test or run that
+covers it. Cases R2-1 to R2-4 come from the second review, and cases R3-3 and
+R3-6 to R3-8 from the review of the finished design.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +134,8 @@ R2-1 to R2-4 come from the second review.
        trial and every macro read must have resolved stage 2 before CLK
        falls, and BIT must agree with the stage-2 decision.
      - macro bench classification at every corner (range ends); the
-       read checks are in the macro bench and tests/test_benches.py, but
-       the macro transient does not yet run to its end
+       read checks of every macro read at every corner, which the macro
+       transient now runs to its end; tests/test_benches.py
    * - R2-3
      - The evaluation has no margin for a common threshold rise of the
        pair, which slows the discharge exponentially in weak inversion.
@@ -253,3 +255,49 @@ R2-1 to R2-4 come from the second review.
        signoff/sk_bitcell.toml and signoff/sanctum_key.toml reads; the
        noise bench and the layout_offset bench include build/netlists
        for their schematic figures
+   * - R3-3
+     - The averager captures BIT on the falling edge at which ADDR
+       moves, and ADDR to BIT takes as little as 0.60 ns at fast, while
+       the constraints put BIT 250 ns after the rising edge and judged
+       its hold against the previous edge (499.99 ns of slack). A BIT
+       that changes too soon after the edge would be captured from the
+       next cell.
+     - high
+     - The macro bench checks BIT 0.1 ns after each capturing fall as
+       well as 5 ns before it, and times ADDR to BIT and CLK to BIT at
+       the pins. bit_in is constrained against the falling edge: valid
+       from the late_cell bound of 450 ns plus the path to the pin,
+       changing no sooner than the tree's arrival plus 0.60 ns.
+     - macro bench (addr_to_bit_min_ns, addr_to_bit_max_ns,
+       clk_to_bit_min_ns, clk_to_bit_max_ns at every corner, and the
+       check after the fall); flow bench, rows flow_setup and flow_hold;
+       tests/test_flow.py (OpenSTA on a small netlist, both edges)
+   * - R3-6
+     - The benches added to about 6 hours of one thread, about 3 hours
+       on a two-core machine against CI's limit of 2 hours.
+     - high
+     - Each bench within its CPU budget, counted from ngspice's rusage;
+       searches in windows from a first trial and ended at the decision,
+       the macro on its own coarser pacer, the pd deck on KLU with one
+       averaged period, the flow with padded cells.
+     - doc/cpu_time.md (each bench's cpu_s at every corner, and CI's run
+       pinned to two cores); the macro bench, still over its budget,
+       stands in signoff/pending
+   * - R3-7
+     - step_control read exactly 0.1 mV at slow against its bound of
+       0.1 mV, one search step from failing.
+     - medium
+     - The offset bench's own searches take 0.0375 ns while the cell's
+       clock rises at slow. The integration and approach steps named in
+       the review moved nothing (doc/failures.md, entry 20); the clock
+       edge sets the error.
+     - offset bench, row step_control (0.0499 mV at slow)
+   * - R3-8
+     - The classification trials sampled 200 ns after the clock edge,
+       while the late cell at slow decides at 262 ns, so a slow draw
+       would stop the bench with stage 2 unresolved.
+     - medium
+     - The classification trials sample at 450 ns, the late_cell row's
+       bound, and t_eval is quoted against that row.
+     - macro bench classification at every corner; offset bench, row
+       late_cell
