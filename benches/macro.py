@@ -13,7 +13,8 @@ transient then releases PD, runs the clock through the wake-up and makes
 
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows,
                        run_paced, tagged, trial_circuit)
@@ -86,6 +87,65 @@ MACRO_WINDOWS = (
     ("decide", "low", 0.1, 0.7, 0.45),
     ("latch", "high", 0.3, -0.3, 0.2),
 )
+
+# ----------------------------------------------------------------------------
+# Idle devices
+# ----------------------------------------------------------------------------
+# The drawn bit cell carries dummy transistors with all four terminals on VSS.
+# Such a device has no voltage across it, so it carries no current and no
+# charge, yet ngspice evaluates its model at every Newton iteration: 256 in the
+# macro. A 600 ns piece at typ took 24.9 s of transient analysis with them and
+# 21.8 s without, in the same 903 Newton iterations and 208 time points. The
+# bench simulates a copy of the extracted netlist without them and prints how
+# many went from which subcircuit.
+MOS_MODELS = ("_nmos", "_pmos")
+
+
+def logical_lines(text):
+    """(first, last, words) of each netlist line, '+' continuations joined."""
+    joined = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("+") and joined:
+            first, _, words = joined[-1]
+            joined[-1] = (first, index, words + line[1:].split())
+        else:
+            joined.append((index, index, line.split()))
+    return joined
+
+
+def idle_device(words):
+    """True for a MOS instance whose four terminals lie on one net."""
+    if not words or words[0][0].lower() not in "mx":
+        return False
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 5 or not positional[-1].lower().endswith(MOS_MODELS):
+        return False
+    return len({node.lower() for node in positional[:4]}) == 1
+
+
+def without_idle_devices(netlist, folder):
+    """A copy of netlist without its idle devices, and a note that counts them."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {netlist}: {error}") from None
+    dropped, subcircuit, skip = {}, "top level", set()
+    for first, last, words in logical_lines(text):
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            subcircuit = words[1]
+        elif keyword == ".ends":
+            subcircuit = "top level"
+        elif idle_device(words):
+            dropped[subcircuit] = dropped.get(subcircuit, 0) + 1
+            skip.update(range(first, last + 1))
+    target = Path(folder) / "cells_active.spice"
+    lines = text.splitlines()
+    target.write_text("".join(f"{line}\n" for index, line in enumerate(lines) if index not in skip))
+    counts = ", ".join(f"{number} in {name}" for name, number in sorted(dropped.items())) or "none"
+    return target, (f"simulated without the idle devices of {Path(netlist).name} "
+                    f"(all four terminals on one net): {counts}")
+
 
 # ----------------------------------------------------------------------------
 # Classification
@@ -489,7 +549,9 @@ def main():
     cell_draw = draw.CellDraw(SCHEMATIC, "sk_bitcell")
     divider_draw = draw.CellDraw(DIVIDER, "sk_divider")
 
-    notes = []
+    netlist, note = without_idle_devices(corner.netlist, corner.folder)
+    corner = replace(corner, netlist=netlist)
+    notes = [note]
     started = child_cpu()
     counted = Statistics()
     signs = classification(corner, cell_draw, divider_draw, notes, counted)

@@ -209,6 +209,20 @@ def test_probe_cell_exposes_inner_nodes():
 # Macro classification and judging
 # ----------------------------------------------------------------------------
 
+
+def test_idle_devices_leave_the_macro_netlist(tmp_path):
+    netlist, note = macro.without_idle_devices(CASES / "idle_devices.spice", tmp_path)
+    kept = netlist.read_text()
+    assert "X0 " not in kept and "X2 " not in kept and "+ VDD" not in kept
+    assert all(f"X{number} " in kept for number in (1, 3, 4))
+    assert note.endswith("2 in sk_cell")
+
+
+def test_idle_devices_need_a_readable_netlist(tmp_path):
+    with pytest.raises(BenchError):
+        macro.without_idle_devices(tmp_path / "missing.spice", tmp_path)
+
+
 def class_trials(reads):
     return [(step, one, 5e-8) for step, one in zip(macro.CLASS_STEPS, reads)]
 
