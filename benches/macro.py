@@ -94,10 +94,11 @@ MACRO_WINDOWS = (
 # The drawn bit cell carries dummy transistors with all four terminals on VSS.
 # Such a device has no voltage across it, so it carries no current and no
 # charge, yet ngspice evaluates its model at every Newton iteration: 256 in the
-# macro. A 600 ns piece at typ took 24.9 s of transient analysis with them and
-# 21.8 s without, in the same 903 Newton iterations and 208 time points. The
-# bench simulates a copy of the extracted netlist without them and prints how
-# many went from which subcircuit.
+# macro. A 600 ns piece at typ took the same 903 Newton iterations and 208
+# time points without them, and 20.9 s of transient analysis in place of 22.8 s
+# (means of four runs each, which spread by +-1 s). The bench simulates a copy
+# of the extracted netlist without them and prints how many went from which
+# subcircuit.
 MOS_MODELS = ("_nmos", "_pmos")
 
 

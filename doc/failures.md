@@ -231,3 +231,30 @@ The flow of sk_averager took 911.6 s of CPU on two threads against 10 minutes, 6
 | f9 | no padding, Metal2 0.7, Metal3 0.5 | 520 s | 726 |
 
 Fix: run f8's settings. `signoff sim signoff/sanctum_key.toml flow` then took 5.2 minutes of CPU and 3.3 minutes of wall time on two threads. Setup slack fell from 247.26 to 44.32 ns because bit_in is now timed against the falling edge that captures it (design review R3-3), not because of these settings (f1 with the old constraints gave 246.81 ns).
+
+## 23 Macro bench over its budget
+
+The macro bench took 3990.4 / 3005.9 / 2611.3 s of transient CPU at slow / typ / fast on commit 73ca8df (124,716 / 101,442 / 87,125 Newton iterations, 29,188 / 22,268 / 20,494 time points, CI's run of 5dc24ae, whose decks are the same) and 905 s for the three classifications, against a budget of 15 minutes a corner for both. Each 1 us cycle took about 280 time points and 1,300 Newton iterations at 26 to 32 ms each: about 3,400 PSP instances are evaluated at every iteration, although only one cell evaluates in a cycle, and 24 to 31 % of the time points were rejected.
+
+The attempts, each measured by its counts on one segment or piece at one corner before it was kept, are given in the table below.
+
+| Attempt | Where measured | Counts | Result |
+|---|---|---|---|
+| edge step 0.15 ns in place of 0.1 ns | segment of 8 cycles, typ | 11,426 to 10,421 Newton iterations | kept |
+| decision window keyed to nodes 3 and 4 | segment of 8 cycles, typ | 11,426 to 12,358 | dropped |
+| macro's own pacer: cell windows closed at 75 % swing of stage 2, latch window 0.3 V below the rail, 100 ns quiet step | whole bench, three corners | slow 124,716 to 91,019 iterations, 29,188 to 20,260 points | kept; four cells searched with it moved by at most 0.075 mV |
+| 0.2 ns steps on rising edges | whole bench, typ | the transient stopped on the first rising edge of a segment | dropped |
+| 0.3 ns steps on falling edges | whole bench, typ | the transient stopped on a falling edge | dropped |
+| classification at three times the search steps, 16 cells a session | three corners | 905 s for the three corners to 130.2 s at typ and 150.4 s at slow | kept; cell 55 at fast moved from 3.050 to 2.900 mV, so fast judges 56 cells in place of 57 |
+| first operating point at slow from a power-on transient at 5 ns steps | segment 0, slow | about 165 to 70 s of CPU, wake-up 1.345 us as with 1 ns steps | kept |
+| abstol 1e-10 | 600 ns piece, typ | 903 to 899 iterations, 208 points | no gain, dropped |
+| vntol 1e-5 | 600 ns piece, typ | 879 iterations, 208 points, more CPU | dropped |
+| chgtol 1e-15 | 600 ns piece, typ | 996 iterations, 230 points | dropped |
+| Gear integration | 600 ns piece, typ | 1,238 iterations, 291 points | dropped |
+| itl4 = 30, and bypass = 1 | 600 ns piece, typ | 903 iterations, 208 points, unchanged | dropped |
+| reltol 2e-3 | 600 ns piece, typ | 632 iterations, 143 points | not taken: reltol sets the steps through every clock edge and so the charge that the supplies deliver there (entry 21: 1e-3 in place of 1e-4 raised the pd deck's VDD current by 43 %), and the active-current and BIT-delay rows are read from those edges; the whole bench was not run with it |
+| the 256 dummies with all four terminals on VSS left out of the simulated netlist | 600 ns piece, typ | the same 903 iterations and 208 points, 22.8 to 20.9 s (means of four runs each) | kept, exact |
+
+The 600 ns piece is the first 600 ns of segment 1 at typ (8.15 to 8.75 us); the option attempts ran on it without the idle devices, and its decks stay outside the project. The first round of the macro's own pacer also tried every paced step doubled, integration windows of 3 and 4 ns and a pacer in three phases; none was kept, and their counts are not in the project's records.
+
+Result: with the kept changes the bench at slow takes 2,726.6 s of CPU (154.7 s classification, 2,572 s transient, 91,019 Newton iterations, 20,260 time points; `signoff sim signoff/sanctum_key.toml macro --corner slow` on commit 4aa2aed, extracted, with CI's two-core run beside it), with every figure unchanged. That is three times its budget. What is left is the cost of an iteration on the whole macro, which no solver option moved, and the step that the edges and the deciding cell need. The budget stands in signoff/pending as macro_cpu.
