@@ -9,6 +9,11 @@ from pathlib import Path
 
 CELLS = 64
 
+# End dummies, below cell 0 and above cell 63, so that the end cells see the
+# neighbours of every other cell. Each holds its clock on VSS and both inputs
+# on VCM, and its outputs go nowhere.
+DUMMIES = (0, 1)
+
 # Estimated wire loads, the same on every cell so that no address is favoured.
 # A 64-cell column at about 6 um pitch puts the gating an average of 200 um from
 # a cell; 0.15 fF/um is a routed mid-level metal line with its neighbours.
@@ -48,6 +53,9 @@ def column():
     out += ["", RULE, "* Bit cells", RULE]
     for i in range(CELLS):
         out.append(f"xcell{i:<3} CLKC{i:<3} VCM VCM Q{i:<3} QB{i:<3} VDDA_SW VSS sk_bitcell")
+    out += ["", RULE, "* End dummies", RULE]
+    for end in DUMMIES:
+        out.append(f"xdummy{end:<2} VSS     VCM VCM QD{end:<3} QBD{end:<2} VDDA_SW VSS sk_bitcell")
     out += ["", RULE, f"* Wire loads, {WIRE_FF:g} fF on every CLKC and Q", RULE]
     for i in range(CELLS):
         out.append(f"cwire_clkc{i:<3} CLKC{i:<3} VSS {WIRE_FF:g}f")
