@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
 
 CELLS = 64
+DUMMIES = 2
 EDGE_CELL = 0
 MIDDLE_CELL = 31
 
@@ -85,6 +86,35 @@ def input_pieces(netlist, subcircuit, gate, drain, reference):
     return sorted(piece.name for piece in pieces)
 
 
+def latch_pairs(netlist):
+    """Net pairs of the cross-coupled PMOS on VDDA_SW in the column, one per SR latch."""
+    pull_ups = set()
+    for device in draw.read_cell(netlist, "sk_column"):
+        if device.model != "sg13_lv_pmos":
+            continue
+        if device.source == "vdda_sw":
+            pull_ups.add((device.drain, device.gate))
+        elif device.drain == "vdda_sw":
+            pull_ups.add((device.source, device.gate))
+    return sorted((one, other) for one, other in pull_ups if one < other and (other, one) in pull_ups)
+
+
+def dummy_latches(netlist, cells=CELLS, dummies=DUMMIES):
+    """Output pairs of the end dummies, the latches on neither Q nor QB of a cell.
+
+    The extraction names none of the dummies' nets, so their latches are
+    found by their devices. Which net of a pair is Q does not matter.
+    """
+    named = {f"q{number}" for number in range(cells)} | {f"qb{number}" for number in range(cells)}
+    pairs = latch_pairs(netlist)
+    cell_pairs = [pair for pair in pairs if set(pair) <= named]
+    dummy_pairs = [pair for pair in pairs if not set(pair) & named]
+    if len(cell_pairs) != cells or len(dummy_pairs) != dummies or len(pairs) != cells + dummies:
+        raise BenchError(f"{netlist}: {len(pairs)} output latches in sk_column, {len(cell_pairs)} on cell "
+                         f"outputs and {len(dummy_pairs)} unnamed, not {cells} and {dummies}")
+    return dummy_pairs
+
+
 def flat_probes(text, path):
     """Probes v(path.n) of a bench text rewritten for a flat extraction, v(path_n)."""
     return text.replace(f"v({path}.", f"v({path}_")
@@ -118,17 +148,20 @@ def column_ports(cell, cells=CELLS):
     return clocks + outputs + ["vcm", "vdda", "0"]
 
 
-def column_circuit(corner, title, cell, refine=1.0, cells=CELLS):
+def column_circuit(corner, title, cell, dummies, refine=1.0, cells=CELLS):
     """The single-cell bench with the column in place of the cell.
 
     Only `cell` is clocked and loaded; the idle cells hold CLKC at 0 and
-    start, like the cell read, from a stored 0.
+    start, like the cell read, from a stored 0. The dummies' latches are set
+    too, because the operating point leaves a latch that no .ic holds at its
+    metastable point, from which it can flip at any time in a trial.
     """
     path = f"xcolumn.xcell{cell}"
     ports = column_ports(cell, cells)
     instance = ["xcolumn"] + [f"+ {' '.join(ports[start:start + 16])}" for start in range(0, len(ports), 16)]
     instance.append("+ sk_column")
     initial = [f".ic v(q{number})=0 v(xcolumn.qb{number})={corner.vdd}" for number in range(cells)]
+    initial += [f".ic v(xcolumn.{low})=0 v(xcolumn.{high})={corner.vdd}" for low, high in dummies]
 
     text = trial_circuit(corner, title, paced=False, pacing=search_pacing(corner))
     text = replaced(text, "* common mode and input step\n", "* common mode\n")
@@ -203,11 +236,12 @@ def main():
         raise BenchError(f"the shift search reads {isolated.offset * 1e3:.4f} mV on the isolated cell "
                          f"and the input search {by_input.offset * 1e3:.4f} mV")
 
+    dummies = dummy_latches(extracted)
     guess = isolated.offset
     for label, cell in (("edge", EDGE_CELL), ("middle", MIDDLE_CELL)):
         pieces = input_pieces(extracted, "sk_column", "vcm", column_net(cell, "n1"), reference)
         probes = Probes("clkc", f"q{cell}", f"xcolumn.{column_net(cell, 'n3')}", f"xcolumn.{column_net(cell, 'n4')}")
-        search = shift_search(corner, label, lambda refine: column_circuit(corner, label, cell, refine),
+        search = shift_search(corner, label, lambda refine: column_circuit(corner, label, cell, dummies, refine),
                               probes, "xcolumn", pieces, guess, NEAR_REACH, slope)
         added = added_offset(search.offset, isolated.offset)
         print(f"{label}_mv = {search.offset * 1e3:.4f}")

@@ -100,6 +100,53 @@ def test_missing_cell_has_no_input_pieces(tmp_path):
         column_offset.input_pieces(netlist, "sk_column", "vcm", "xcell7_n1", reference)
 
 
+LATCHES = """* sk_column, extracted by Magic
+.subckt sk_column CLKC0 CLKC1 Q0 Q1 VCM VDDA_SW VSS
+X0 Q0 qb0 VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X1 VDDA_SW Q0 qb0 VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X2 Q1 qb1 VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X3 qb1 Q1 VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X4 net_9_1 net_2_7 VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X5 net_2_7 net_9_1 VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X6 VDDA_SW net_5_4 net_1_3 VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X7 net_5_4 net_1_3 VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X8 xcell0_n3 xcell0_n4 xcell0_tp VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X9 xcell0_n4 xcell0_n3 xcell0_tp VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X10 Q0 xcell0_sn VDDA_SW VDDA_SW sg13_lv_pmos w=0.3u l=0.13u
+X11 xcell0_n3 xcell0_n4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X12 xcell0_n4 xcell0_n3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+def test_latch_pairs_are_the_cross_coupled_pull_ups(tmp_path):
+    netlist = write(tmp_path, "cells.spice", LATCHES)
+    assert column_offset.latch_pairs(netlist) == [("net_1_3", "net_5_4"), ("net_2_7", "net_9_1"),
+                                                  ("q0", "qb0"), ("q1", "qb1")]
+
+
+def test_dummy_latches_are_the_unnamed_pairs(tmp_path):
+    netlist = write(tmp_path, "cells.spice", LATCHES)
+    assert column_offset.dummy_latches(netlist, cells=2) == [("net_1_3", "net_5_4"), ("net_2_7", "net_9_1")]
+
+
+@pytest.mark.parametrize("edits", [
+    {"X6 VDDA_SW net_5_4 net_1_3": "X6 VDDA_SW net_5_4 net_1_8"},
+    {"X2 Q1 qb1": "X2 Q1 net_3_3"},
+    {"X3 qb1 Q1": "X3 qb1 net_6_6"},
+    {"X8 xcell0_n3 xcell0_n4 xcell0_tp": "X8 xcell0_n3 xcell0_n4 VDDA_SW",
+     "X9 xcell0_n4 xcell0_n3 xcell0_tp": "X9 xcell0_n4 xcell0_n3 VDDA_SW"},
+])
+def test_dummy_latches_fail_on_a_missing_or_stray_pair(tmp_path, edits):
+    text = LATCHES
+    for old, new in edits.items():
+        assert old in text
+        text = text.replace(old, new)
+    netlist = write(tmp_path, "cells.spice", text)
+    with pytest.raises(BenchError, match="output latches"):
+        column_offset.dummy_latches(netlist, cells=2)
+
+
 def test_flat_probes_touch_only_the_named_cell():
     text = "v(xcolumn.xcell3.n1) v(xcolumn.xcell31_n1) v(xcolumn.xcell3.n4) v(clkc)"
     assert column_offset.flat_probes(text, "xcolumn.xcell3") == \
@@ -122,7 +169,8 @@ def test_column_ports_clock_one_cell():
 
 def test_column_circuit_replaces_the_cell(tmp_path):
     cell = 31
-    text = column_offset.column_circuit(corner(tmp_path), "middle", cell)
+    dummies = [("net_1_3", "net_5_4"), ("net_2_7", "net_9_1")]
+    text = column_offset.column_circuit(corner(tmp_path), "middle", cell, dummies)
     assert "xdut" not in text and "sk_bitcell" not in text
     assert not re.search(r"(?m)^v[pn] ", text)
     instance = re.search(r"(?ms)^xcolumn\n(.*?)\+ sk_column$", text)
@@ -132,6 +180,8 @@ def test_column_circuit_replaces_the_cell(tmp_path):
     assert "v(xcolumn.xcell31_n1)" in text and "v(xcolumn.xcell31_n4)" in text
     assert "v(xcolumn.xcell31." not in text
     assert len(re.findall(r"(?m)^\.ic v\(q\d+\)=0 v\(xcolumn\.qb\d+\)=1\.2$", text)) == column_offset.CELLS
+    assert ".ic v(xcolumn.net_1_3)=0 v(xcolumn.net_5_4)=1.2\n" in text
+    assert ".ic v(xcolumn.net_2_7)=0 v(xcolumn.net_9_1)=1.2\n" in text
 
 
 def test_isolated_circuit_ties_both_inputs_to_vcm(tmp_path):
