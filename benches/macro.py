@@ -149,6 +149,45 @@ def without_idle_devices(netlist, folder):
 
 
 # ----------------------------------------------------------------------------
+# End dummies
+# ----------------------------------------------------------------------------
+# The column's end dummies hold CLK on VSS and leave Q and QB open. They are
+# there for the layout, where they give cells 0 and 63 the neighbours of every
+# other cell; in the schematic column they only add two bit cells to evaluate
+# at every Newton iteration. The bench simulates a copy of the column without
+# them, and fails if a dummy's Q or QB reaches anything else.
+COLUMN = ROOT / "spice" / "sk_column.spice"
+
+
+def end_dummy(words):
+    """True for a bit-cell instance whose clock is on VSS."""
+    return (len(words) == 9 and words[0][0].lower() == "x" and words[-1].lower() == "sk_bitcell"
+            and words[1].lower() == "vss")
+
+
+def without_end_dummies(column, folder):
+    """A copy of the column netlist without its end dummies, and a note that names them."""
+    try:
+        text = Path(column).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {column}: {error}") from None
+    joined = logical_lines(text)
+    dummies = [(first, last, words) for first, last, words in joined if end_dummy(words)]
+    others = [words for _, _, words in joined if not end_dummy(words) and words and words[0][0] not in "*"]
+    for _, _, words in dummies:
+        for output in (words[4], words[5]):
+            users = sum(output.lower() in (word.lower() for word in other) for other in others)
+            if users:
+                raise BenchError(f"{Path(column).name}: {words[0]} has its output {output} on {users} "
+                                 "other lines, so it cannot be left out")
+    skip = {index for first, last, _ in dummies for index in range(first, last + 1)}
+    target = Path(folder) / "sk_column.spice"
+    target.write_text("".join(f"{line}\n" for index, line in enumerate(text.splitlines()) if index not in skip))
+    names = ", ".join(words[0] for _, _, words in dummies) or "none"
+    return target, f"simulated the column without its end dummies (bit cells with CLK on VSS): {names}"
+
+
+# ----------------------------------------------------------------------------
 # Classification
 # ----------------------------------------------------------------------------
 
@@ -285,14 +324,14 @@ def cell_path(cell):
     return f"xdut.xcol.xcell{cell}"
 
 
-def macro_transient(corner, schedule, alters, readback):
+def macro_transient(corner, schedule, alters, readback, column):
     level = corner.vdd_logic
     ports = " ".join(f"addr{bit}" for bit in range(6))
     buffers = [f"xbaddr{bit} addr{bit} addrin{bit} vbench 0 sg13g2_buf_1" for bit in range(6)]
     body = "\n".join([
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT}/spice/sk_column.spice",
+        f".include {column}",
         f".include {ROOT}/spice/sk_gating.spice",
         f".include {ROOT}/spice/sanctum_key.spice",
         "",
@@ -552,7 +591,8 @@ def main():
 
     netlist, note = without_idle_devices(corner.netlist, corner.folder)
     corner = replace(corner, netlist=netlist)
-    notes = [note]
+    column, column_note = without_end_dummies(COLUMN, corner.folder)
+    notes = [note, column_note]
     started = child_cpu()
     counted = Statistics()
     signs = classification(corner, cell_draw, divider_draw, notes, counted)
@@ -564,7 +604,7 @@ def main():
         alters += cell_draw.alters("macro", cell, cell_path(cell), corner.netlist)
     readback = cell_draw.readback("macro", 0, cell_path(0), corner.netlist)
 
-    run = macro_transient(corner, schedule, alters, readback[0])
+    run = macro_transient(corner, schedule, alters, readback[0], column)
     waves, logs, statistics = run_transient(run, segment_boundaries(schedule), schedule.stop * 1e-6)
     (corner.folder / "runs.txt").write_text(
         "run            newton  points   cpu_s\n"

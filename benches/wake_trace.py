@@ -144,7 +144,9 @@ def main(argv=None):
     readback = cell_draw.readback("macro", 0, macro.cell_path(0), corner.netlist)
     stage_two = [f"v({macro.cell_path(addressed)}.{node})" for node in ("n3", "n4")]
     names = [*TRACE_VECTORS, *stage_two]
-    run = dataclasses.replace(macro.macro_transient(corner, schedule, alters, readback[0]), keep=names)
+    column, column_note = macro.without_end_dummies(macro.COLUMN, corner.folder)
+    notes.append(column_note)
+    run = dataclasses.replace(macro.macro_transient(corner, schedule, alters, readback[0], column), keep=names)
     stop = macro.segment_boundaries(schedule)[0]
     waves, logs, statistics = run_transient(run, [], stop)
     for text in logs:

@@ -223,6 +223,35 @@ def test_idle_devices_need_a_readable_netlist(tmp_path):
         macro.without_idle_devices(tmp_path / "missing.spice", tmp_path)
 
 
+def test_end_dummies_leave_the_macro_column(tmp_path):
+    column, note = macro.without_end_dummies(CASES / "end_dummies.spice", tmp_path)
+    kept = column.read_text()
+    assert "xdummy" not in kept and "+ VDDA_SW" not in kept
+    assert kept.count(" sk_bitcell") == 2 and "cwire_q1 " in kept and ".ends sk_column" in kept
+    assert note.endswith("xdummy0, xdummy1")
+
+
+def test_end_dummy_with_a_used_output_stays_an_error(tmp_path):
+    case = tmp_path / "case.spice"
+    case.write_text((CASES / "end_dummies.spice").read_text().replace("cwire_q1 Q1", "cwire_q1 QBD0"))
+    with pytest.raises(BenchError, match="xdummy0 has its output QBD0"):
+        macro.without_end_dummies(case, tmp_path)
+
+
+def test_end_dummies_need_a_readable_column(tmp_path):
+    with pytest.raises(BenchError):
+        macro.without_end_dummies(tmp_path / "missing.spice", tmp_path)
+
+
+def test_macro_column_is_the_column_less_its_dummies(tmp_path):
+    column, note = macro.without_end_dummies(macro.COLUMN, tmp_path)
+    full = macro.COLUMN.read_text().splitlines()
+    kept = column.read_text().splitlines()
+    assert [line for line in full if not line.startswith("xdummy")] == kept
+    assert sum(line.startswith("xcell") for line in kept) == macro.CELLS
+    assert note.endswith("xdummy0, xdummy1")
+
+
 def class_trials(reads):
     return [(step, one, 5e-8) for step, one in zip(macro.CLASS_STEPS, reads)]
 
