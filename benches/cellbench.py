@@ -87,6 +87,70 @@ def with_bitcell(folder, name, bitcell, periphery=PERIPHERY):
 
 
 # ----------------------------------------------------------------------------
+# Idle devices
+# ----------------------------------------------------------------------------
+# The drawn bit cell carries dummy transistors with all four terminals on VSS.
+# Such a device has no voltage across it, so it carries no current and no
+# charge, yet ngspice evaluates its model at every Newton iteration: 256 in the
+# macro. A 600 ns piece at typ took the same 903 Newton iterations and 208
+# time points without them, and 20.9 s of transient analysis in place of 22.8 s
+# (means of four runs each, which spread by +-1 s). In the extracted column
+# 264 of 2178 MOS are idle; the first trial of the column_offset edge search
+# at slow took the same 1244 Newton iterations and 279 time points and read
+# the same node voltages without them, in 32.4 s of analysis in place of
+# 35.7 s (means of three runs each, which spread by +-1.5 s). The macro and
+# column_offset benches simulate a copy of the extracted netlist without them
+# and print how many went from which subcircuit.
+MOS_MODELS = ("_nmos", "_pmos")
+
+
+def logical_lines(text):
+    """(first, last, words) of each netlist line, '+' continuations joined."""
+    joined = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("+") and joined:
+            first, _, words = joined[-1]
+            joined[-1] = (first, index, words + line[1:].split())
+        else:
+            joined.append((index, index, line.split()))
+    return joined
+
+
+def idle_device(words):
+    """True for a MOS instance whose four terminals lie on one net."""
+    if not words or words[0][0].lower() not in "mx":
+        return False
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 5 or not positional[-1].lower().endswith(MOS_MODELS):
+        return False
+    return len({node.lower() for node in positional[:4]}) == 1
+
+
+def without_idle_devices(netlist, folder):
+    """A copy of netlist without its idle devices, and a note that counts them."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {netlist}: {error}") from None
+    dropped, subcircuit, skip = {}, "top level", set()
+    for first, last, words in logical_lines(text):
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            subcircuit = words[1]
+        elif keyword == ".ends":
+            subcircuit = "top level"
+        elif idle_device(words):
+            dropped[subcircuit] = dropped.get(subcircuit, 0) + 1
+            skip.update(range(first, last + 1))
+    target = Path(folder) / "cells_active.spice"
+    lines = text.splitlines()
+    target.write_text("".join(f"{line}\n" for index, line in enumerate(lines) if index not in skip))
+    counts = ", ".join(f"{number} in {name}" for name, number in sorted(dropped.items())) or "none"
+    return target, (f"simulated without the idle devices of {Path(netlist).name} "
+                    f"(all four terminals on one net): {counts}")
+
+
+# ----------------------------------------------------------------------------
 # Trial circuit
 # ----------------------------------------------------------------------------
 

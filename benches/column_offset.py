@@ -16,7 +16,8 @@ import math
 import sys
 
 from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, corner_from_environment,
-                       defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell)
+                       defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell,
+                       without_idle_devices)
 import offset
 from offset import NEAR_REACH, NOTES, Probes, Slope, Window, count, print_counts, read_search, run_search
 
@@ -217,7 +218,9 @@ def main():
     corner = corner_from_environment()
     extracted = corner.netlist
     defines(extracted, "sk_column")
-    corner = dataclasses.replace(corner, netlist=with_bitcell(corner.folder, "trial", extracted))
+    active, note = without_idle_devices(extracted, corner.folder)
+    NOTES.append(note)
+    corner = dataclasses.replace(corner, netlist=with_bitcell(corner.folder, "trial", active))
     slope = Slope()
 
     # Searches start from the isolated cell's offset, then from the edge

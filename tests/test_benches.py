@@ -211,7 +211,7 @@ def test_probe_cell_exposes_inner_nodes():
 
 
 def test_idle_devices_leave_the_macro_netlist(tmp_path):
-    netlist, note = macro.without_idle_devices(CASES / "idle_devices.spice", tmp_path)
+    netlist, note = cellbench.without_idle_devices(CASES / "idle_devices.spice", tmp_path)
     kept = netlist.read_text()
     assert "X0 " not in kept and "X2 " not in kept and "+ VDD" not in kept
     assert all(f"X{number} " in kept for number in (1, 3, 4))
@@ -220,7 +220,7 @@ def test_idle_devices_leave_the_macro_netlist(tmp_path):
 
 def test_idle_devices_need_a_readable_netlist(tmp_path):
     with pytest.raises(BenchError):
-        macro.without_idle_devices(tmp_path / "missing.spice", tmp_path)
+        cellbench.without_idle_devices(tmp_path / "missing.spice", tmp_path)
 
 
 def test_end_dummies_leave_the_macro_column(tmp_path):
