@@ -93,9 +93,13 @@ MACRO_WINDOWS = (
 # ----------------------------------------------------------------------------
 # The column's end dummies hold CLK on VSS and leave Q and QB open. They are
 # there for the layout, where they give cells 0 and 63 the neighbours of every
-# other cell; in the schematic column they only add two bit cells to evaluate
-# at every Newton iteration. The bench simulates a copy of the column without
-# them, and fails if a dummy's Q or QB reaches anything else.
+# other cell. In the macro they add 58 PSP devices to the 3374 and 206
+# equations to the 11976, and draw the leakage of two idle cells (0.14 nA
+# each at typ, 7.5 nA at fast, extracted cell). A 1.6 us piece at typ through
+# PD release took 2647 Newton iterations and 729 time points with them and
+# 2671 and 742 without, the counts of the column without dummies. The bench
+# simulates a copy of the column without them, and fails if a dummy's Q or QB
+# reaches anything else.
 COLUMN = ROOT / "spice" / "sk_column.spice"
 
 
