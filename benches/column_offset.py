@@ -16,7 +16,8 @@ import math
 import sys
 
 from cellbench import (ROOT, SCHEMATIC, BenchError, CLOCK_DELAY_NS, EDGE_NS, corner_from_environment,
-                       defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell)
+                       defines, edge_windows, pacer, run_paced, search_pacing, tagged, trial_circuit, with_bitcell,
+                       without_idle_devices)
 import offset
 from offset import NEAR_REACH, NOTES, Probes, Slope, Window, count, print_counts, read_search, run_search
 
@@ -24,6 +25,7 @@ sys.path.insert(0, str(ROOT / "mismatch"))
 import draw  # noqa: E402
 
 CELLS = 64
+DUMMIES = 2
 EDGE_CELL = 0
 MIDDLE_CELL = 31
 
@@ -85,6 +87,35 @@ def input_pieces(netlist, subcircuit, gate, drain, reference):
     return sorted(piece.name for piece in pieces)
 
 
+def latch_pairs(netlist):
+    """Net pairs of the cross-coupled PMOS on VDDA_SW in the column, one per SR latch."""
+    pull_ups = set()
+    for device in draw.read_cell(netlist, "sk_column"):
+        if device.model != "sg13_lv_pmos":
+            continue
+        if device.source == "vdda_sw":
+            pull_ups.add((device.drain, device.gate))
+        elif device.drain == "vdda_sw":
+            pull_ups.add((device.source, device.gate))
+    return sorted((one, other) for one, other in pull_ups if one < other and (other, one) in pull_ups)
+
+
+def dummy_latches(netlist, cells=CELLS, dummies=DUMMIES):
+    """Output pairs of the end dummies, the latches on neither Q nor QB of a cell.
+
+    The extraction names none of the dummies' nets, so their latches are
+    found by their devices. Which net of a pair is Q does not matter.
+    """
+    named = {f"q{number}" for number in range(cells)} | {f"qb{number}" for number in range(cells)}
+    pairs = latch_pairs(netlist)
+    cell_pairs = [pair for pair in pairs if set(pair) <= named]
+    dummy_pairs = [pair for pair in pairs if not set(pair) & named]
+    if len(cell_pairs) != cells or len(dummy_pairs) != dummies or len(pairs) != cells + dummies:
+        raise BenchError(f"{netlist}: {len(pairs)} output latches in sk_column, {len(cell_pairs)} on cell "
+                         f"outputs and {len(dummy_pairs)} unnamed, not {cells} and {dummies}")
+    return dummy_pairs
+
+
 def flat_probes(text, path):
     """Probes v(path.n) of a bench text rewritten for a flat extraction, v(path_n)."""
     return text.replace(f"v({path}.", f"v({path}_")
@@ -118,17 +149,20 @@ def column_ports(cell, cells=CELLS):
     return clocks + outputs + ["vcm", "vdda", "0"]
 
 
-def column_circuit(corner, title, cell, refine=1.0, cells=CELLS):
+def column_circuit(corner, title, cell, dummies, refine=1.0, cells=CELLS):
     """The single-cell bench with the column in place of the cell.
 
     Only `cell` is clocked and loaded; the idle cells hold CLKC at 0 and
-    start, like the cell read, from a stored 0.
+    start, like the cell read, from a stored 0. The dummies' latches are set
+    too, because the operating point leaves a latch that no .ic holds at its
+    metastable point, from which it can flip at any time in a trial.
     """
     path = f"xcolumn.xcell{cell}"
     ports = column_ports(cell, cells)
     instance = ["xcolumn"] + [f"+ {' '.join(ports[start:start + 16])}" for start in range(0, len(ports), 16)]
     instance.append("+ sk_column")
     initial = [f".ic v(q{number})=0 v(xcolumn.qb{number})={corner.vdd}" for number in range(cells)]
+    initial += [f".ic v(xcolumn.{low})=0 v(xcolumn.{high})={corner.vdd}" for low, high in dummies]
 
     text = trial_circuit(corner, title, paced=False, pacing=search_pacing(corner))
     text = replaced(text, "* common mode and input step\n", "* common mode\n")
@@ -184,7 +218,9 @@ def main():
     corner = corner_from_environment()
     extracted = corner.netlist
     defines(extracted, "sk_column")
-    corner = dataclasses.replace(corner, netlist=with_bitcell(corner.folder, "trial", extracted))
+    active, note = without_idle_devices(extracted, corner.folder)
+    NOTES.append(note)
+    corner = dataclasses.replace(corner, netlist=with_bitcell(corner.folder, "trial", active))
     slope = Slope()
 
     # Searches start from the isolated cell's offset, then from the edge
@@ -203,11 +239,12 @@ def main():
         raise BenchError(f"the shift search reads {isolated.offset * 1e3:.4f} mV on the isolated cell "
                          f"and the input search {by_input.offset * 1e3:.4f} mV")
 
+    dummies = dummy_latches(extracted)
     guess = isolated.offset
     for label, cell in (("edge", EDGE_CELL), ("middle", MIDDLE_CELL)):
         pieces = input_pieces(extracted, "sk_column", "vcm", column_net(cell, "n1"), reference)
         probes = Probes("clkc", f"q{cell}", f"xcolumn.{column_net(cell, 'n3')}", f"xcolumn.{column_net(cell, 'n4')}")
-        search = shift_search(corner, label, lambda refine: column_circuit(corner, label, cell, refine),
+        search = shift_search(corner, label, lambda refine: column_circuit(corner, label, cell, dummies, refine),
                               probes, "xcolumn", pieces, guess, NEAR_REACH, slope)
         added = added_offset(search.offset, isolated.offset)
         print(f"{label}_mv = {search.offset * 1e3:.4f}")

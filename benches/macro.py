@@ -16,8 +16,8 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows,
-                       run_paced, tagged, trial_circuit)
+from cellbench import (ROOT, BenchError, CLOCK_DELAY_NS, corner_from_environment, edge_windows, logical_lines,
+                       run_paced, tagged, trial_circuit, without_idle_devices)
 from offset import DIVIDER, SCHEMATIC, read_trials, trial_lines
 from segments import (Pace, Source, Statistics, Transient, average, crossing, crossings, maximum, rusage_count,
                       run_transient, value_at)
@@ -89,63 +89,46 @@ MACRO_WINDOWS = (
 )
 
 # ----------------------------------------------------------------------------
-# Idle devices
+# End dummies
 # ----------------------------------------------------------------------------
-# The drawn bit cell carries dummy transistors with all four terminals on VSS.
-# Such a device has no voltage across it, so it carries no current and no
-# charge, yet ngspice evaluates its model at every Newton iteration: 256 in the
-# macro. A 600 ns piece at typ took the same 903 Newton iterations and 208
-# time points without them, and 20.9 s of transient analysis in place of 22.8 s
-# (means of four runs each, which spread by +-1 s). The bench simulates a copy
-# of the extracted netlist without them and prints how many went from which
-# subcircuit.
-MOS_MODELS = ("_nmos", "_pmos")
+# The column's end dummies hold CLK on VSS and leave Q and QB open. They are
+# there for the layout, where they give cells 0 and 63 the neighbours of every
+# other cell. In the macro they add 58 PSP devices to the 3374 and 206
+# equations to the 11976, and draw the leakage of two idle cells (0.14 nA
+# each at typ, 7.5 nA at fast, extracted cell). A 1.6 us piece at typ through
+# PD release took 2647 Newton iterations and 729 time points with them and
+# 2671 and 742 without, the counts of the column without dummies. The bench
+# simulates a copy of the column without them, and fails if a dummy's Q or QB
+# reaches anything else.
+COLUMN = ROOT / "spice" / "sk_column.spice"
 
 
-def logical_lines(text):
-    """(first, last, words) of each netlist line, '+' continuations joined."""
-    joined = []
-    for index, line in enumerate(text.splitlines()):
-        if line.startswith("+") and joined:
-            first, _, words = joined[-1]
-            joined[-1] = (first, index, words + line[1:].split())
-        else:
-            joined.append((index, index, line.split()))
-    return joined
+def end_dummy(words):
+    """True for a bit-cell instance whose clock is on VSS."""
+    return (len(words) == 9 and words[0][0].lower() == "x" and words[-1].lower() == "sk_bitcell"
+            and words[1].lower() == "vss")
 
 
-def idle_device(words):
-    """True for a MOS instance whose four terminals lie on one net."""
-    if not words or words[0][0].lower() not in "mx":
-        return False
-    positional = [word for word in words[1:] if "=" not in word]
-    if len(positional) != 5 or not positional[-1].lower().endswith(MOS_MODELS):
-        return False
-    return len({node.lower() for node in positional[:4]}) == 1
-
-
-def without_idle_devices(netlist, folder):
-    """A copy of netlist without its idle devices, and a note that counts them."""
+def without_end_dummies(column, folder):
+    """A copy of the column netlist without its end dummies, and a note that names them."""
     try:
-        text = Path(netlist).read_text()
+        text = Path(column).read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {netlist}: {error}") from None
-    dropped, subcircuit, skip = {}, "top level", set()
-    for first, last, words in logical_lines(text):
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt" and len(words) > 1:
-            subcircuit = words[1]
-        elif keyword == ".ends":
-            subcircuit = "top level"
-        elif idle_device(words):
-            dropped[subcircuit] = dropped.get(subcircuit, 0) + 1
-            skip.update(range(first, last + 1))
-    target = Path(folder) / "cells_active.spice"
-    lines = text.splitlines()
-    target.write_text("".join(f"{line}\n" for index, line in enumerate(lines) if index not in skip))
-    counts = ", ".join(f"{number} in {name}" for name, number in sorted(dropped.items())) or "none"
-    return target, (f"simulated without the idle devices of {Path(netlist).name} "
-                    f"(all four terminals on one net): {counts}")
+        raise BenchError(f"cannot read {column}: {error}") from None
+    joined = logical_lines(text)
+    dummies = [(first, last, words) for first, last, words in joined if end_dummy(words)]
+    others = [words for _, _, words in joined if not end_dummy(words) and words and words[0][0] not in "*"]
+    for _, _, words in dummies:
+        for output in (words[4], words[5]):
+            users = sum(output.lower() in (word.lower() for word in other) for other in others)
+            if users:
+                raise BenchError(f"{Path(column).name}: {words[0]} has its output {output} on {users} "
+                                 "other lines, so it cannot be left out")
+    skip = {index for first, last, _ in dummies for index in range(first, last + 1)}
+    target = Path(folder) / "sk_column.spice"
+    target.write_text("".join(f"{line}\n" for index, line in enumerate(text.splitlines()) if index not in skip))
+    names = ", ".join(words[0] for _, _, words in dummies) or "none"
+    return target, f"simulated the column without its end dummies (bit cells with CLK on VSS): {names}"
 
 
 # ----------------------------------------------------------------------------
@@ -285,14 +268,14 @@ def cell_path(cell):
     return f"xdut.xcol.xcell{cell}"
 
 
-def macro_transient(corner, schedule, alters, readback):
+def macro_transient(corner, schedule, alters, readback, column):
     level = corner.vdd_logic
     ports = " ".join(f"addr{bit}" for bit in range(6))
     buffers = [f"xbaddr{bit} addr{bit} addrin{bit} vbench 0 sg13g2_buf_1" for bit in range(6)]
     body = "\n".join([
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT}/spice/sk_column.spice",
+        f".include {column}",
         f".include {ROOT}/spice/sk_gating.spice",
         f".include {ROOT}/spice/sanctum_key.spice",
         "",
@@ -552,7 +535,8 @@ def main():
 
     netlist, note = without_idle_devices(corner.netlist, corner.folder)
     corner = replace(corner, netlist=netlist)
-    notes = [note]
+    column, column_note = without_end_dummies(COLUMN, corner.folder)
+    notes = [note, column_note]
     started = child_cpu()
     counted = Statistics()
     signs = classification(corner, cell_draw, divider_draw, notes, counted)
@@ -564,7 +548,7 @@ def main():
         alters += cell_draw.alters("macro", cell, cell_path(cell), corner.netlist)
     readback = cell_draw.readback("macro", 0, cell_path(0), corner.netlist)
 
-    run = macro_transient(corner, schedule, alters, readback[0])
+    run = macro_transient(corner, schedule, alters, readback[0], column)
     waves, logs, statistics = run_transient(run, segment_boundaries(schedule), schedule.stop * 1e-6)
     (corner.folder / "runs.txt").write_text(
         "run            newton  points   cpu_s\n"
