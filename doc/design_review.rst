@@ -9,8 +9,8 @@ The plan was reviewed before any circuit was designed, and again by a second
 review of the plan and the specification, and the finished design was
 reviewed once more against CI's run on commit 73ca8df. The table below gives
 each failing case, its severity, the fix taken, and the test or run that
-covers it. Cases R2-1 to R2-4 come from the second review, and cases R3-3 and
-R3-6 to R3-8 from the review of the finished design.
+covers it. Cases R2-1 to R2-4 come from the second review, and cases R3-3,
+R3-4 and R3-6 to R3-8 from the review of the finished design.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,22 @@ R3-6 to R3-8 from the review of the finished design.
        clk_to_bit_min_ns, clk_to_bit_max_ns at every corner, and the
        check after the fall); flow bench, rows flow_setup and flow_hold;
        tests/test_flow.py (OpenSTA on a small netlist, both edges)
+   * - R3-4
+     - The column had no end dummies, so cells 0 and 63 saw other
+       neighbours than the rest. The drawn cell is heavier and less
+       symmetric than it must be: nodes 3 and 4 carry 8.2 and 8.0 fF of
+       wiring with 2.6 fF between them, and the unmirrored n3 and n4
+       crossovers give a layout offset of +0.18 to +0.21 mV, of one sign
+       at every corner.
+     - medium
+     - One dummy bit cell at each end of the column, with its clock on
+       VSS, its inputs on VCM and its outputs open. The macro and
+       column_offset benches leave the dummies and every idle device out
+       of their decks. The compact redraw of the cell is not on main yet
+       and stands in signoff/pending as cell_redraw.
+     - signoff/sk_column.toml (DRC, LVS and column_offset on the edge
+       and middle cells); tests/test_column.py (the dummies' clocks tied
+       low, the macro deck without them)
    * - R3-6
      - The benches added to about 6 hours of one thread, about 3 hours
        on a two-core machine against CI's limit of 2 hours.

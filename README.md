@@ -32,36 +32,36 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, and 
 
 ## 2 Results
 
-CI's run of `.ci/run` on a clean clone of commit 5dc24ae (24 December 2026) ended in SIGNOFF PASS for every configuration in signoff/: signoff/sanctum_key.toml, signoff/sk_bitcell.toml and signoff/sk_column.toml, with all four planted faults caught. Every bit cell in it is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10). The main figures are given in the table below, and doc/datasheet.md, section 4, gives every row with its limit, source and figure at each corner.
+CI's run of `.ci/run` on a clean clone of commit c6c4f4d, pinned to two cores (25 December 2026), ended in SIGNOFF PASS for every configuration in signoff/: signoff/sanctum_key.toml, signoff/sk_bitcell.toml and signoff/sk_column.toml, with all four planted faults caught. Every bit cell in it is the extracted layout of layout/sk_bitcell.tcl, and the other leaves are schematics with estimated wire loads. The noise row is judged on the schematic cell (DR-10). The main figures are given in the table below, and doc/datasheet.md, section 4, gives every row with its limit, source and figure at each corner.
 
 | Figure | Limit | Source | typ | slow | fast |
 |---|---|---|---|---|---|
-| Offset sigma, 40 draws (mV) | at least 10 | extracted | 14.80 | 14.83 | 14.90 |
+| Offset sigma, 40 draws (mV) | at least 10 | extracted | 14.80 | 14.82 | 14.90 |
 | Input noise, estimate from .noise (mV rms) | at most 0.8 | schematic | 0.411 | 0.395 | 0.483 |
-| Macro reads unequal to their cell's sign (bits) | 0 | extracted | 0 of 56 | 0 of 56 | 0 of 57 |
+| Macro reads unequal to their cell's sign (bits) | 0 | extracted | 0 of 56 | 0 of 56 | 0 of 56 |
 | Wake-up to the first valid bit (us) | at most 20, slow | extracted | 1.29 | 1.35 | 0.27 |
-| Active current, both pins (uA) | at most 4, typ | extracted | 2.43 | 1.71 | 5.59 |
+| Active current, both pins (uA) | at most 4, typ | extracted | 2.44 | 1.71 | 5.63 |
 | Power-down current, VDDA (nA) | at most 50, fast | extracted | | | 4.97 |
 | Masked key intra-Hamming distance (%) | at most 1 | model | 0.40 | 0.41 | 0.70 |
 | Stable bits (%) | at least 80 (stretch) | model | 96.17 | 96.18 | 96.17 |
 | Model offset sigma against transistor searches (%) | at most 25, typ | model | 0.08 | | |
 | Averager testbench failures, unknown outputs after reset | 0 and 0 | RTL | 0 and 0 | | |
-| Setup and hold slack of the routed averager (ns) | at least 0 | routed | 247.26 and 0.081 | | |
+| Setup and hold slack of the routed averager (ns) | at least 0 | routed | 43.33 and 0.128 | | |
 
-signoff/pending holds two items that no row judges: CI's time, 89 minutes against its aim of 30 (doc/cpu_time.md), and the offset drift at fast, 1.08 V and 85 C, 1.04 mV rms in the model against the plan's budget of 1 mV (doc/failures.md, entry 17).
+signoff/pending holds the items that no row judges yet. CI's run pinned to two cores took 113.3 minutes against the two-core aim of 100, because the macro bench takes 43 to 58 minutes of CPU a corner against 15, and the offset bench at slow and fast and the planted faults are over their budgets too (doc/cpu_time.md). The offset drift at fast, 1.08 V and 85 C, is 1.04 mV rms in the model against the plan's budget of 1 mV (doc/failures.md, entry 17). The key-failure count, the model's drift check against the transistors and the compact bit cell of the design review are not yet on main.
 
 doc/crossings.md holds the crossing runs (`make crossings` on commit 09ea56a, the bit cell extracted): no bench failed and no figure missed its limit; the late cell at slow and cold decides in 262.0 ns against 450 ns, and with VDD absent VDDA draws 5.00 nA against 50 nA.
 
 ## 3 Layout
 
-The bit cell and the column are drawn by Magic Tcl scripts, which the Makefile runs into build/layout (`make layout`). The bit cell is mirrored about its vertical axis: the input pair is a cross-quad of split devices with dummies at the row ends, and stage 2, the SR latch, the integration capacitors and their wiring are mirror images, so that nodes 1 and 2, and 3 and 4, see equal capacitance. The column places 64 cells by abutment, every second one flipped so that neighbours share a rail, with VSS strapped on the left, VDDA_SW and the VCM trunk on the right, CLKC pins on the left edge and Q pins on the right edge. The macro keeps spice/sk_column.spice, which instantiates the extracted cell.
+The bit cell and the column are drawn by Magic Tcl scripts, which the Makefile runs into build/layout (`make layout`). The bit cell is mirrored about its vertical axis: the input pair is a cross-quad of split devices with dummies at the row ends, and stage 2, the SR latch, the integration capacitors and their wiring are mirror images, so that nodes 1 and 2, and 3 and 4, see equal capacitance. The column places 64 cells and a dummy cell at each end by abutment, every second one flipped so that neighbours share a rail, with VSS strapped on the left, VDDA_SW and the VCM trunk on the right, CLKC pins on the left edge and Q pins on the right edge. The macro keeps spice/sk_column.spice, which instantiates the extracted cell.
 
 The drawn cells are listed in the table below, with the figures of `signoff run signoff/sk_bitcell.toml` and `signoff run signoff/sk_column.toml` (extracted).
 
 | Cell | Script | Area | Wiring | Devices |
 |---|---|---|---|---|
 | sk_bitcell | layout/sk_bitcell.tcl | 139.04 um2 (15.6 x 8.8 um) | 42.14 fF | 27 MOS (the input pair split in two each), 2 cap_cmim, 4 shorted dummies |
-| sk_column | layout/sk_column.tcl | 11,377 um2 | 2,910 fF | 64 bit cells |
+| sk_column | layout/sk_column.tcl | 11,732 um2 | 3,000 fF | 64 bit cells and one dummy bit cell at each end |
 
 The bit cell is shown in doc/sk_bitcell.png, which `make pictures` writes with KLayout (layout/png.py).
 
@@ -73,7 +73,7 @@ The main job, a wake-up of the whole macro on transistors and 64 reads at the ty
 
     make macro
 
-The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It takes about 45 minutes of CPU at one corner with the extracted cells.
+The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It takes 43 to 58 minutes of CPU a corner with the extracted cells (doc/cpu_time.md).
 
 The crossing runs, each block's shortest bench at the corners that pull process, supplies and temperature apart, outside CI:
 
