@@ -102,11 +102,11 @@ The table below gives every row of the specification and of the project, with it
 | Offset that the layout adds to the cell (mV, project) | within 1 | extracted minus schematic | 0.175 | 0.188 | 0.188 |
 | Offset that the column adds, cells 0 and 31 (mV, project) | within 1 | extracted | 0.163, 0.163 | 0.150, 0.150 | 0.188, 0.188 |
 
-The noise figures are estimates from .noise at the decision point, because ngspice has no periodic noise analysis. The model's figures come from model/sanctum_key_model.sv with parameters that the model bench searched on the extracted cell at the same corner, and with the noise of the schematic estimate.
+The noise figures are estimates from .noise at the decision point, because ngspice has no periodic noise analysis. The model's figures come from model/sanctum_key_model.sv with parameters that the model bench searched on the extracted cell at the same corner, with the draws that section 5 describes, and with the noise of the schematic estimate.
 
 ## 5 Key figures from the model
 
-The model enrolls 200 instances at 1.2 V and 27 C of each process corner and reads each once in use at the four corners of the supply and temperature range. The table below gives the mean intra-Hamming distance of the masked key, as a share of the steady bits, and the rms drift of each cell's offset against enrollment, at each point (CI's run on commit c6c4f4d, model).
+The model enrolls 200 instances at 1.2 V and 27 C of each process corner and reads each once in use at the four corners of the supply and temperature range. The draws are threshold shifts only, one per schematic device, so the two halves of each input device share their shift. Drawn apart, as the kit draws each instance, the halves add a drift that grows with temperature, which the figures below do not include. The table below gives the mean intra-Hamming distance of the masked key, as a share of the steady bits, and the rms drift of each cell's offset against enrollment, at each point (CI's run on commit c6c4f4d, model).
 
 | Point | VDDA (V) | Temperature (C) | typ intra-HD (%) | typ drift (mV) | slow intra-HD (%) | slow drift (mV) | fast intra-HD (%) | fast drift (mV) |
 |---|---|---|---|---|---|---|---|---|
