@@ -48,7 +48,7 @@ CI's run of `.ci/run` on a clean clone of commit c6c4f4d, pinned to two cores (2
 | Averager testbench failures, unknown outputs after reset | 0 and 0 | RTL | 0 and 0 | | |
 | Setup and hold slack of the routed averager (ns) | at least 0 | routed | 43.33 and 0.128 | | |
 
-signoff/pending holds the items that no row judges yet. CI's run pinned to two cores took 113.3 minutes against the two-core aim of 100, because the macro bench takes 43 to 58 minutes of CPU a corner against 15, and the offset bench at slow and fast and the planted faults are over their budgets too (doc/cpu_time.md). The offset drift at fast, 1.08 V and 85 C, is 1.04 mV rms in the model against the plan's budget of 1 mV (doc/failures.md, entry 17). The key-failure count, the model's drift check against the transistors and the compact bit cell of the design review are not yet on main.
+signoff/pending holds the items that no row judges yet. CI's run pinned to two cores on commit 7744cf1, on a quiet machine, took 75.9 minutes against the two-core aim of 100, and 113.3 minutes on c6c4f4d with other jobs beside it. The macro bench still takes 28 to 37 minutes of CPU a corner against 15 in the run on 7744cf1, so the benches add to 2.3 hours of one thread against 2 (doc/cpu_time.md). The offset drift at fast, 1.08 V and 85 C, is 1.04 mV rms in the model against the plan's budget of 1 mV (doc/failures.md, entry 17). The key-failure count, the model's drift check against the transistors and the compact bit cell of the design review are not yet on main.
 
 doc/crossings.md holds the crossing runs (`make crossings` on commit 09ea56a, the bit cell extracted): no bench failed and no figure missed its limit; the late cell at slow and cold decides in 262.0 ns against 450 ns, and with VDD absent VDDA draws 5.00 nA against 50 nA.
 
@@ -73,7 +73,7 @@ The main job, a wake-up of the whole macro on transistors and 64 reads at the ty
 
     make macro
 
-The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It takes 43 to 58 minutes of CPU a corner with the extracted cells (doc/cpu_time.md).
+The transient runs in segments of eight clock cycles, each restarted from the node voltages at the end of the one before (doc/failures.md, entry 11). It took 28 to 37 minutes of CPU a corner with the extracted cells in CI's two-core run on commit 7744cf1 (doc/cpu_time.md).
 
 The crossing runs, each block's shortest bench at the corners that pull process, supplies and temperature apart, outside CI:
 

@@ -166,7 +166,7 @@ Cause: the benches add to about 6 hours of one thread, so the 8 cores of this ma
 
 Attempts: the macro's edge step of 0.15 ns in place of 0.1 ns (kept, 11,426 to 10,421 Newton iterations on one segment of eight cycles at typ) and a decision window keyed to nodes 3 and 4 (dropped, 12,358); the model bench cut by the cell's symmetry and narrow search windows; the three configurations run side by side. Fix: none within the present benches. The aim stands in signoff/pending as ci_time.
 
-CI's run pinned to two cores on commit ca356db, after the work of entries 19 to 23, took 128.6 minutes against the two-core issue's 100 and CI's limit of 120, and ended in SIGNOFF PASS on every configuration; the run on commit c6c4f4d took 113.3 minutes with less load beside it (doc/cpu_time.md). The benches of the ca356db run added to about 4.0 hours of one thread, 2.7 hours of it the macro (2908.1 / 3791.4 / 2970.9 s at typ / slow / fast). Three other simulation jobs ran on the machine's other six cores, and the macro at slow took the same 91,019 Newton iterations as in entry 23's run but 37 % more CPU. Entries 19, 21 and 22 cut the offset, column_offset, model, pd and flow benches from about 7,600 s (CI on 73ca8df, pd in wall time) to about 3,700 s of one thread in this run, and the macro stays three times over its budget after entry 23's attempts. On c6c4f4d the column_offset bench left the column's idle devices out, as the macro already did, and came within its budget at every corner (26,271 in place of 27,394 Newton iterations at slow, 289.8 s). Until the macro comes within its budget, a two-core run stays near 100 minutes even on a quiet machine, so ci_time and macro_cpu stay in signoff/pending.
+CI's run pinned to two cores on commit ca356db, after the work of entries 19 to 23, took 128.6 minutes against the two-core issue's 100 and CI's limit of 120, and ended in SIGNOFF PASS on every configuration; the run on commit c6c4f4d took 113.3 minutes with less load beside it (doc/cpu_time.md). The benches of the ca356db run added to about 4.0 hours of one thread, 2.7 hours of it the macro (2908.1 / 3791.4 / 2970.9 s at typ / slow / fast). Three other simulation jobs ran on the machine's other six cores, and the macro at slow took the same 91,019 Newton iterations as in entry 23's run but 37 % more CPU. Entries 19, 21 and 22 cut the offset, column_offset, model, pd and flow benches from about 7,600 s (CI on 73ca8df, pd in wall time) to about 3,700 s of one thread in this run, and the macro stays three times over its budget after entry 23's attempts. On c6c4f4d the column_offset bench left the column's idle devices out, as the macro already did, and came within its budget at every corner (26,271 in place of 27,394 Newton iterations at slow, 289.8 s). On a quiet machine the two-core run on commit 7744cf1, with the benches of c6c4f4d, took 75.9 minutes, with the offset bench and the planted faults within their budgets (doc/cpu_time.md). Its benches still add to 2.3 hours of one thread against 2, 1.6 hours of it the macro, so ci_time and macro_cpu stay in signoff/pending.
 
 ## 19 Offset searches over their budget
 
